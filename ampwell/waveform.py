@@ -1,0 +1,75 @@
+# =============================================================================
+# waveform.py   Reading ngspice wrdata tables and sampling them
+# =============================================================================
+
+import numpy as np
+
+PERIOD = 390.625e-9
+
+
+class WaveformError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# wrdata tables
+# -----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: no data rows")
+    names = lines[0]
+    if names[0] != "time":
+        raise WaveformError(f"{path}: the first column is {names[0]!r}, not time")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise WaveformError(f"no column {name!r}; there are {', '.join(table)}")
+    return table[name]
+
+
+# -----------------------------------------------------------------------------
+# Sampling
+# -----------------------------------------------------------------------------
+
+def levels(time, values, at):
+    """Values at the given times, interpolated; every time must lie inside the run."""
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise WaveformError(f"sample times {at.min():.4g} s to {at.max():.4g} s leave the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return np.interp(at, time, values)
+
+
+def logic(time, values, at, high, margin=0.2):
+    """Logic levels at the given times, failing on any level between the thresholds."""
+    sampled = levels(time, values, at)
+    low_limit, high_limit = margin * high, (1 - margin) * high
+    undecided = (sampled > low_limit) & (sampled < high_limit)
+    if np.any(undecided):
+        first = int(np.argmax(undecided))
+        raise WaveformError(f"level {sampled[first]:.3f} V at {at[first]:.4g} s is neither 0 nor 1")
+    return (sampled >= high_limit).astype(int)
+
+
+def after_rising_edges(count, period=PERIOD, offset=0.25):
+    """Times a quarter period after rising edges 1 to count, for a clock that starts high at 0."""
+    return (np.arange(1, count + 1) + offset) * period

@@ -1,0 +1,87 @@
+# =============================================================================
+# test_post.py   Bench post-processing from waveform tables
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from ampwell import post, waveform
+from test_density import first_order_bits
+
+HIGH = 1.2
+
+
+def write_levels(path, columns, count):
+    """Each column holds one level per clock, changing 2 ns after the rising edge."""
+    period = waveform.PERIOD
+    rows = [[0.0] + [0.0] * len(columns)]
+    for k in range(1, count + 1):
+        for offset in (2e-9, 2.2e-9):
+            rows.append([k * period + offset] + [HIGH * values[k - 1] if offset > 2.1e-9 else rows[-1][i + 1]
+                                                 for i, values in enumerate(columns.values())])
+    rows.append([(count + 0.9) * period] + rows[-1][1:])
+    names = ["time"] + [f"v({name})" for name in columns]
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
+
+
+@pytest.mark.parametrize("full_scale", [0.5, -0.5])
+def test_ones_figures(tmp_path, capsys, full_scale):
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(full_scale, 300)}, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", str(full_scale)]) == 0
+    values = figures(capsys)
+    assert values["ones_density"] == pytest.approx((1 + full_scale) / 2, abs=0.008)
+    assert values["ones_error"] < 0.008
+
+
+def test_ones_with_the_wrong_sign_reads_large(tmp_path, capsys):
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "-0.5"]) == 0
+    assert figures(capsys)["ones_error"] == pytest.approx(0.5, abs=0.008)
+
+
+def test_ones_on_a_short_run_fails(tmp_path):
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 200)}, 200)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 1
+
+
+def test_ones_without_a_table_fails(tmp_path):
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 1
+
+
+def test_ones_without_a_level_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    assert post.main(["--folder", str(tmp_path), "ones", "--full-scale", "0.5"]) == 1
+
+
+def test_testmode_figures(tmp_path, capsys):
+    count, first = 1070, 1057
+    rng = np.random.default_rng(7)
+    dout = (rng.random(count) < 0.6).astype(int)
+    code = int(2 * dout[first - 1023:first + 1].sum() - 1024)
+    sdo, tdone = np.zeros(count, dtype=int), np.zeros(count, dtype=int)
+    for k in range(12):
+        sdo[first + k] = (code & 0xFFF) >> (11 - k) & 1
+        tdone[first + k] = 1
+    write_levels(tmp_path / "test.txt", {"dout": dout, "sdo": sdo, "tdone": tdone}, count)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "testmode"]) == 0
+    values = figures(capsys)
+    assert values["code_lsb"] == code and values["counted_lsb"] == code
+    assert values["code_error_lsb"] == 0 and values["abs_code_lsb"] == abs(code)
+
+
+def test_testmode_reports_a_code_that_differs(tmp_path, capsys):
+    count, first = 1070, 1057
+    dout = np.ones(count, dtype=int)
+    sdo, tdone = np.zeros(count, dtype=int), np.zeros(count, dtype=int)
+    tdone[first:first + 12] = 1
+    sdo[first + 2] = 1
+    write_levels(tmp_path / "test.txt", {"dout": dout, "sdo": sdo, "tdone": tdone}, count)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "testmode"]) == 0
+    values = figures(capsys)
+    assert values["code_lsb"] == 512 and values["counted_lsb"] == 1024 and values["code_error_lsb"] == 512
