@@ -7,7 +7,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import density, testcode, waveform
+import numpy as np
+
+from . import density, settle, testcode, waveform
 
 
 def high_level(given):
@@ -60,6 +62,23 @@ def testmode(arguments):
     print(f"tdone_edge = {first + 1}")
 
 
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+def startup(arguments):
+    table = waveform.read_table(table_path(arguments.folder, arguments.table))
+    time = waveform.column(table, "time")
+    count = int(time[-1] / waveform.PERIOD - arguments.phase)
+    at = waveform.after_rising_edges(count, offset=arguments.phase)
+    worst = np.max([np.abs(waveform.levels(time, waveform.column(table, name), at)) for name in arguments.columns], axis=0)
+    value, settled = settle.settle_time(at, worst, arguments.band, arguments.ramp)
+    if not settled:
+        print(f"note: still outside +/-{arguments.band * 1e3:.0f} mV at the end of the run", file=sys.stderr)
+    print(f"settle_us = {value * 1e6:.3f}")
+    print(f"final_cm_mv = {worst[-1] * 1e3:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ampwell.post")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
@@ -72,6 +91,13 @@ def main(argv=None):
     test = commands.add_parser("testmode", help="shifted-out code against the counted bits")
     test.add_argument("--table", default="test.txt")
     test.set_defaults(run=testmode)
+    start = commands.add_parser("startup", help="settling of the output common modes after the supply ramp")
+    start.add_argument("--table", default="cm.txt")
+    start.add_argument("--columns", nargs="+", default=["cm1", "cm2"])
+    start.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp in seconds")
+    start.add_argument("--band", type=float, default=0.03, help="allowed common-mode error in volts")
+    start.add_argument("--phase", type=float, default=0.45, help="sample point after each rising edge, in periods")
+    start.set_defaults(run=startup)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -1,0 +1,22 @@
+* ==============================================================================
+* dc_run.spice   288-clock run, bitstream table and power
+* ==============================================================================
+
+.options method=gear
+
+.control
+save v(dout) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vcm_s) i(vvcm) v(vrefp_s) i(vvrefp)
++ v(vrefn_s) i(vvrefn) v(inp_s) i(vinp) v(inn_s) i(vinn) v(clk_s) i(vclk) v(test_s) i(vtest)
+tran 1n 113.1u
+
+* bitstream for the ones density
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt v(dout)
+
+* power over the 256 weighted clocks
+let supplied = -(v(vdd)*i(vvdd) + v(vddd)*i(vvddd) + v(vcm_s)*i(vvcm) + v(vrefp_s)*i(vvrefp) + v(vrefn_s)*i(vvrefn) + v(inp_s)*i(vinp) + v(inn_s)*i(vinn) + v(clk_s)*i(vclk) + v(test_s)*i(vtest))
+meas tran average avg supplied from=12.5u to=112.5u
+let power_uw = average*1e6
+print power_uw
+.endc

@@ -1,0 +1,9 @@
+* dc_zero: whole modulator at 0 of full scale, 288 clocks
+
+.include netlist.spice
+.param fs=0
+.param testlevel=0
+.include modulator.spice
+.include dc_run.spice
+
+.end

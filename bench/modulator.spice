@@ -1,0 +1,50 @@
+* ==============================================================================
+* modulator.spice   Sources and loads around the whole modulator
+* ==============================================================================
+
+.param period=390.625n
+.param half={period/2}
+
+XDUT inp inn vcm vrefp vrefn ibias clk test bit vdd vddd 0   ampwell
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+
+VVDD   vdd     0  {vdd}
+VVDDD  vddd    0  {vddd}
+
+VVCM   vcm_s   0  {vdd/2}
+RVCM   vcm_s   vcm    100
+CVCM   vcm     0      1n
+VVREFP vrefp_s 0  {vdd/2 + 0.25}
+RVREFP vrefp_s vrefp  100
+CVREFP vrefp   0      1n
+VVREFN vrefn_s 0  {vdd/2 - 0.25}
+RVREFN vrefn_s vrefn  100
+CVREFN vrefn   0      1n
+
+* 10 uA from VDD, so that VVDD carries its power
+IBIAS  vdd     ibias  10u
+RBIAS  vdd     ibias  10meg
+
+* ------------------------------------------------------------------------------
+* Input, each side full scale / 4 per unit of fs, through 1 kohm
+* ------------------------------------------------------------------------------
+
+VINP   inp_s   0  {vdd/2 + fs*0.25}
+RINP   inp_s   inp    1k
+VINN   inn_s   0  {vdd/2 - fs*0.25}
+RINN   inn_s   inn    1k
+
+* ------------------------------------------------------------------------------
+* Clock, test and reset through 50 ohm, 1 ns edges, CLK high at zero
+* ------------------------------------------------------------------------------
+
+VCLK   clk_s   0  pulse({vddd} 0 {half} 1n 1n {half - 1n} {period})
+RCLK   clk_s   clk    50
+VTEST  test_s  0  {testlevel*vddd}
+RTEST  test_s  test   50
+VRSTN  rst_n   0  pwl(0 0 {1.25*period} 0 {1.25*period + 1n} {vddd})
+
+.include testctl.spice
