@@ -26,7 +26,7 @@ def test_late_excursion_moves_the_time():
 
 
 def test_not_settled_is_reported():
-    at = np.arange(0, 10e-6, 1e-6)
+    at = np.arange(10) * 1e-6
     value, settled = settle.settle_time(at, np.full(at.size, 0.1), 0.03, 1e-6)
     assert not settled and value == pytest.approx(8e-6, abs=1e-12)
 
