@@ -1,0 +1,70 @@
+# ==============================================================================
+# Makefile   Ampwell build, benches and tests
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+CONFIG  := signoff/ampwell.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+TOP_BENCHES   := dc_neg dc_zero dc_pos testmode startup
+BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
+SAMPLED       := qoffset ota_offset
+
+.PHONY: all rtl demo test pytest signoff speed pending clean \
+        $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/testctl.vvp
+
+build/rtl/testctl.vvp: rtl/testctl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Benches, one corner at a time (make dc_zero CORNER=ss_cold)
+# ------------------------------------------------------------------------------
+
+$(TOP_BENCHES): rtl
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+$(BLOCK_BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+$(SAMPLED):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 30
+
+demo: rtl
+	$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt
+
+speed: rtl
+	$(SIGNOFF) sim $(CONFIG) speed --corner tt
+	$(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.speed/spec/speed/tt --clocks 20
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

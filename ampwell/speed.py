@@ -1,0 +1,58 @@
+# =============================================================================
+# speed.py   CPU time per clock of a top-level run
+# =============================================================================
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, ngspice="ngspice"):
+    """Rerun a signoff run folder's deck in ngspice alone and return its CPU seconds."""
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise FileNotFoundError(f"{deck} is missing; run the bench with signoff sim first")
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder.parents[2] / "spice"))
+    before = child_cpu_seconds()
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    spent = child_cpu_seconds() - before
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode} on {deck}")
+    return spent
+
+
+def per_clock(seconds, clocks):
+    if clocks <= 0:
+        raise ValueError("the run must have at least one clock")
+    if seconds <= 0:
+        raise ValueError("no CPU time was measured")
+    return seconds / clocks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ampwell.speed")
+    parser.add_argument("folder", help="a signoff run folder holding run.sp")
+    parser.add_argument("--clocks", type=int, required=True)
+    parser.add_argument("--ngspice", default="ngspice")
+    arguments = parser.parse_args(argv)
+    try:
+        seconds = run_deck(arguments.folder, arguments.ngspice)
+        print(f"cpu_s = {seconds:.2f}")
+        print(f"cpu_s_per_clock = {per_clock(seconds, arguments.clocks):.3f}")
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

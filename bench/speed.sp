@@ -1,0 +1,15 @@
+* speed: 20 clocks of the whole modulator at zero input, for CPU time
+
+.include netlist.spice
+.param fs=0
+.param testlevel=0
+.include modulator.spice
+
+.options method=gear
+
+.control
+save v(dout)
+tran 1n 7.8125u
+.endc
+
+.end

@@ -1,0 +1,47 @@
+# =============================================================================
+# test_speed.py   CPU time per clock
+# =============================================================================
+
+import pytest
+
+from ampwell import speed
+
+
+def test_per_clock_divides_by_the_clock_count():
+    assert speed.per_clock(24.0, 20) == pytest.approx(1.2)
+    assert speed.per_clock(24.0, 10) == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("seconds, clocks", [(1.0, 0), (0.0, 20)])
+def test_empty_runs_fail(seconds, clocks):
+    with pytest.raises(ValueError):
+        speed.per_clock(seconds, clocks)
+
+
+def run_folder(tmp_path):
+    folder = tmp_path / "build" / "signoff" / "sim" / "spec" / "speed" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("speed\n.end\n")
+    return folder
+
+
+def test_a_missing_deck_fails(tmp_path):
+    assert speed.main([str(tmp_path), "--clocks", "20"]) == 1
+
+
+def test_a_failing_simulator_fails(tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    fake.chmod(0o755)
+    assert speed.main([str(run_folder(tmp_path)), "--clocks", "20", "--ngspice", str(fake)]) == 1
+
+
+def test_a_busy_simulator_is_timed(tmp_path, capsys):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 200000 ]; do i=$((i+1)); done\n")
+    fake.chmod(0o755)
+    assert speed.main([str(run_folder(tmp_path)), "--clocks", "20", "--ngspice", str(fake)]) == 0
+    output = capsys.readouterr().out
+    total = float(output.split("cpu_s =")[1].split()[0])
+    each = float(output.split("cpu_s_per_clock =")[1].split()[0])
+    assert total > 0 and each == pytest.approx(total / 20, abs=0.01)
