@@ -1,0 +1,148 @@
+=============================
+Ampwell Design Review Record
+=============================
+
+1 Scope
+=======
+
+The plan was read against the specification by reviewers who had no part in
+it, working concrete cases at the worst corner with real loads. A second
+reading of the plan added four cases on timing and on the strength of two
+benches. Each finding below is given with its failing case, its severity, the
+fix taken and the bench or run that covers it. A bench named here is a
+sign-off bench of ``signoff/ampwell.toml`` unless it is a make target.
+
+2 Findings
+==========
+
+Table 1 lists every finding. Severity S would fail a row or the loop, M would
+lose margin or leave behaviour undefined.
+
+.. list-table:: Table 1. Findings, fixes and coverage
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Body drive was taken to reverse the quantiser's sense. Wired that way
+       the loop feedback is positive and both integrators rail.
+     - S
+     - OUTP is fed by the INN device and wins for INP > INN, giving D = 1.
+       The CMFB pair follows the same rule.
+     - ``quantiser`` prints ``sign_errors`` for +10 mV and -10 mV after each
+       previous decision, held to zero by the row ``quantiser_sign``. The
+       CMFB loop sign shows in ``ota_loop`` and ``startup``.
+   * - S2
+     - The CPU time of a 350-device deck with forced steps puts CI over three
+       hours on two cores.
+     - S
+     - At most 350 devices at the top, no forced maximum step, at most
+       1.2 CPU-seconds per clock at tt, 32 settling clocks in test mode.
+     - ``make speed`` (20 clocks at tt) and the CI time, both in the README.
+   * - S3
+     - The winning quantiser output at VDD forward-biases the input device's
+       drain junction to its well, drawing microamperes from OTA 2, and the
+       latch draws crowbar current after the decision.
+     - S
+     - Input drains kept off the full-swing nodes, and the regeneration
+       current shut off after the decision.
+     - ``quantiser`` prints ``well_na`` (cycle-averaged, both decisions) and
+       ``forward_mv`` at 85 C and 0.2 V common mode.
+   * - S4
+     - At ss_cold the OTA 1 tail leaves saturation with VCMI at 0.15 V, and
+       a short-channel NMOS cannot load the body-driven CMFB pair.
+     - S
+     - VCMI = 0.10 V, input wells tied to the common source, long-channel
+       CMFB loads.
+     - ``ota_loop`` prints ``tail_vsd_mv`` and ``pair_vsd_mv`` at every
+       corner, held by the row ``ota_headroom``.
+   * - S5
+     - The level shifter is never run at VDD 0.85 V with VDDD 1.32 V, where
+       its pull-down must beat a strong keeper.
+     - S
+     - Sized for the worst crossing.
+     - ``lshift`` runs both crossings at ss_cold and ff_hot, held by the row
+       ``lshift_errors``.
+   * - R1
+     - A fast decision at ff_hot can flip D while the delayed phase 2 and the
+       DAC gates are still on, pulling charge from the first virtual ground.
+     - S
+     - The quantiser reset falls only after phase 2 delayed and the DAC
+       gates are off.
+     - ``clkgen`` prints ``dac_hold_ns`` (DAC gates off to reset falling),
+       held positive at every corner by the row ``dac_hold``.
+   * - R2
+     - With one delayed phase 1 for all sampling switches, TEST either stops
+       integrator 2 or leaves the inputs connected.
+     - S
+     - A separate phase for the input switches, gated by NOT TEST, with the
+       ungated phase kept for integrator 2 and a gated one for the test
+       switches.
+     - ``clkgen`` prints ``test_errors``, held to zero by the row
+       ``clock_test_gating``, and ``testmode`` (below).
+   * - R3
+     - The test-mode bench passes when TEST fails to disconnect the inputs,
+       because it only compares the code with the bits counted.
+     - S
+     - ``testmode`` holds +0.5 of full scale at the pins.
+     - ``testmode`` prints ``abs_code_lsb``, held by the row
+       ``test_isolation``.
+   * - R4
+     - The resolve bench can time a wrong decision, or an overdrive larger
+       than 1 mV where the trip point is offset.
+     - S
+     - The bench finds the trip point at each common mode and applies 1 mV
+       either side of it after each previous decision.
+     - ``quantiser`` prints ``resolve_ns`` as the slowest correct decision
+       and a large value when the wrong output wins.
+   * - M1
+     - The noise budget left out distortion.
+     - M
+     - Cs1 = 2 pF, Cf1 = 6 pF, harmonics at most -90 dBc.
+     - Not built yet: the model.
+   * - M2
+     - A tone that is not coherent reads tens of dB low.
+     - M
+     - Every spectrum uses a coherent tone.
+     - Not built yet: the model.
+   * - M3
+     - The phase-high budget fell under 175 ns.
+     - M
+     - Gap capped at 12 ns.
+     - ``clkgen`` prints ``high_min_ns`` and ``gap_max_ns``.
+   * - M4
+     - The capture setup of testctl is about 35 ns at ss, not 40 ns.
+     - M
+     - Setup stated as at least 30 ns after D settles through the level
+       shifter.
+     - ``lshift`` prints ``delay_ns``.
+   * - M5
+     - The up/down code is always even and uncertain by about two counts.
+     - M
+     - Stated for the datasheet.
+     - ``testmode`` decodes the code.
+   * - M6
+     - The sign of x2 = 0 was undefined.
+     - M
+     - x2 >= 0 gives +1 in the model.
+     - Not built yet: the model.
+   * - M7
+     - The set-reset latch can start metastable.
+     - M
+     - Benches start with CLK high and ignore D before the first falling
+       edge.
+     - Every top-level bench.
+   * - M8
+     - TEST falling mid-count was undefined.
+     - M
+     - It aborts the count, clears the counter and leaves TDONE low.
+     - ``rtl/testctl.sv``; the logic bench is not built yet.
+   * - M9
+     - The clock's duty-cycle limits were not stated.
+     - M
+     - Given in the datasheet.
+     - Not built yet: the datasheet.
