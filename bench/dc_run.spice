@@ -4,10 +4,13 @@
 
 .options method=gear
 
+* The step given to tran is only a print interval well above the circuit's
+* own steps, because ngspice caps the time step at it when no TMAX is set.
+
 .control
 save v(dout) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vcm_s) i(vvcm) v(vrefp_s) i(vvrefp)
 + v(vrefn_s) i(vvrefn) v(inp_s) i(vinp) v(inn_s) i(vinn) v(clk_s) i(vclk) v(test_s) i(vtest)
-tran 1n 113.1u
+tran 100n 113.1u
 
 * bitstream for the ones density
 set wr_singlescale

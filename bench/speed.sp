@@ -9,7 +9,7 @@
 
 .control
 save v(dout)
-tran 1n 7.8125u
+tran 100n 7.8125u
 .endc
 
 .end

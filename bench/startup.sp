@@ -39,7 +39,7 @@ CBIT   bit     0      3f
 
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 1n 30u
+tran 100n 30u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
 set wr_singlescale

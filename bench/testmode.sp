@@ -9,7 +9,7 @@
 
 .control
 save v(dout) v(sdo) v(tdone)
-tran 1n 417.8125u
+tran 100n 417.8125u
 set wr_singlescale
 set wr_vecnames
 wrdata test.txt v(dout) v(sdo) v(tdone)

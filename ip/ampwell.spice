@@ -8,7 +8,7 @@
 * Bias and clocks
 * ------------------------------------------------------------------------------
 
-XBIAS ibias iota1 iota2 iquant icmfb vcmi vdd vss   bias
+XBIAS ibias iota1 iota2 iquant vcmi vdd vss   bias
 
 XCLK  clk test p1 p1d p1db p1di p1dib p1dt p1dtb p2 p2d p2db rst vdd vss   clkgen
 

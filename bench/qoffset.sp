@@ -1,0 +1,148 @@
+* qoffset.sp   quantiser offset, one mismatch sample
+* ==============================================================================
+* qoffset.sp   quantiser offset at mid-rail common mode
+* ==============================================================================
+
+.include ../ip/quantiser.spice
+.include ../ip/qlatch.spice
+
+.param cm    = {vdd/2}
+.param tper  = 390.625n
+.param thalf = {tper/2}
+.param tin   = 20n
+.param s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+ibias   ibias 0     2u
+rbias   ibias 0     10meg
+
+* ------------------------------------------------------------------------------
+* Reset clock
+* ------------------------------------------------------------------------------
+
+* Low from t = 0, so the first latch phase starts from the operating point
+* and its decision is ignored. Decision k starts at k*tper.
+vrst    rsts  0     pulse(0 {vdd} {thalf} 1n 1n {thalf-1n} {tper})
+rrst    rsts  rst   1k
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+
+* Slot k holds inp - inn for decision k and changes 20 ns into the reset
+* phase before it.
+vip     ips   0     pwl(0 {cm+s1/2}
++ {1*tper+thalf+tin} {cm+s1/2} {1*tper+thalf+tin+1n} {cm+s2/2}
++ {2*tper+thalf+tin} {cm+s2/2} {2*tper+thalf+tin+1n} {cm+s3/2}
++ {3*tper+thalf+tin} {cm+s3/2} {3*tper+thalf+tin+1n} {cm+s4/2}
++ {4*tper+thalf+tin} {cm+s4/2} {4*tper+thalf+tin+1n} {cm+s5/2}
++ {5*tper+thalf+tin} {cm+s5/2} {5*tper+thalf+tin+1n} {cm+s6/2}
++ {6*tper+thalf+tin} {cm+s6/2} {6*tper+thalf+tin+1n} {cm+s7/2}
++ {7*tper+thalf+tin} {cm+s7/2} {7*tper+thalf+tin+1n} {cm+s8/2})
+vin     ins   0     pwl(0 {cm-s1/2}
++ {1*tper+thalf+tin} {cm-s1/2} {1*tper+thalf+tin+1n} {cm-s2/2}
++ {2*tper+thalf+tin} {cm-s2/2} {2*tper+thalf+tin+1n} {cm-s3/2}
++ {3*tper+thalf+tin} {cm-s3/2} {3*tper+thalf+tin+1n} {cm-s4/2}
++ {4*tper+thalf+tin} {cm-s4/2} {4*tper+thalf+tin+1n} {cm-s5/2}
++ {5*tper+thalf+tin} {cm-s5/2} {5*tper+thalf+tin+1n} {cm-s6/2}
++ {6*tper+thalf+tin} {cm-s6/2} {6*tper+thalf+tin+1n} {cm-s7/2}
++ {7*tper+thalf+tin} {cm-s7/2} {7*tper+thalf+tin+1n} {cm-s8/2})
+rip     ips   inp   5k
+rin     ins   inn   5k
+
+* ------------------------------------------------------------------------------
+* Device under test and loads
+* ------------------------------------------------------------------------------
+
+xq      inp   inn   rst   outp  outn  ibias vdd   vss   quantiser
+xl      outp  outn  d     db    vdd   vss   qlatch
+
+* Each of d and db drives four DAC switch gates of W = 1u, 20 fF of wire and
+* the level shifter input.
+xgdn1   vss   d     vss   vss   sg13_lv_nmos w=1u l=0.13u
+xgdn2   vss   d     vss   vss   sg13_lv_nmos w=1u l=0.13u
+xgdp1   vdd   d     vdd   vdd   sg13_lv_pmos w=1u l=0.13u
+xgdp2   vdd   d     vdd   vdd   sg13_lv_pmos w=1u l=0.13u
+xgbn1   vss   db    vss   vss   sg13_lv_nmos w=1u l=0.13u
+xgbn2   vss   db    vss   vss   sg13_lv_nmos w=1u l=0.13u
+xgbp1   vdd   db    vdd   vdd   sg13_lv_pmos w=1u l=0.13u
+xgbp2   vdd   db    vdd   vdd   sg13_lv_pmos w=1u l=0.13u
+xcwd    d     vss   cap_cmim w=3.65u l=3.65u
+xcwdb   db    vss   cap_cmim w=3.65u l=3.65u
+xcld    d     vss   cap_cmim w=1.15u l=1.15u
+xcldb   db    vss   cap_cmim w=1.15u l=1.15u
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+let big   = 0.3
+let range = 0.2
+let steps = 12
+let neg   = -big
+set big = "$&big"
+set neg = "$&neg"
+
+* ------------------------------------------------------------------------------
+* Trip point search
+* ------------------------------------------------------------------------------
+
+* Decisions 1 to 4 take +big, test a, -big and test b, so test a follows a
+* positive decision and test b a negative one. Each test halves its own
+* interval, and the offset is the mean of the two trip points.
+let lo = -range
+let hi = range
+set lo_a = "$&lo"
+set hi_a = "$&hi"
+set lo_b = "$&lo"
+set hi_b = "$&hi"
+let n = 0
+set n = "$&n"
+while $n < $&steps
+  let mid_a = ($lo_a + $hi_a)/2
+  let mid_b = ($lo_b + $hi_b)/2
+  alterparam s1 = $big
+  alterparam s2 = $&mid_a
+  alterparam s3 = $neg
+  alterparam s4 = $&mid_b
+  reset
+  tran 0.2n 1757n
+  let dq = v(outp) - v(outn)
+  meas tran ya find dq at=976e-9
+  meas tran yb find dq at=1757e-9
+  if ya > 0
+    set hi_a = "$&mid_a"
+  else
+    set lo_a = "$&mid_a"
+  end
+  if yb > 0
+    set hi_b = "$&mid_b"
+  else
+    set lo_b = "$&mid_b"
+  end
+  let n = $n + 1
+  set n = "$&n"
+  destroy all
+end
+
+* A trip point at either end of the range means the search never bracketed it
+let trip_a = ($lo_a + $hi_a)/2
+let trip_b = ($lo_b + $hi_b)/2
+let edge = 0.99*range
+if abs(trip_a) > edge | abs(trip_b) > edge
+  echo "trip point outside +/- $&range V"
+  let offset_mv = 1e4
+else
+  let offset_mv = 500*(trip_a + trip_b)
+end
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end
