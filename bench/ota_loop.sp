@@ -234,6 +234,20 @@ CF22  f22r xo22.ncm 1
 RK22  xo22.cms k22 1e12
 CK22  k22 0 1
 
+* starting guesses for the operating point of four high-gain copies
+.nodeset v(o11p)={vdd/2} v(o11n)={vdd/2} v(l11p)={vdd/2} v(l11n)={vdd/2}
++ v(g11p)=0.1 v(g11n)=0.1 v(xo11.tail)=0.48 v(xo11.d1n)=0.25 v(xo11.d1p)=0.25
++ v(xo11.ncm)=0.3 v(xo11.cms)={vdd/2} v(xo11.ctail)={vdd/2}
+.nodeset v(o12p)={vdd/2} v(o12n)={vdd/2} v(l12p)={vdd/2} v(l12n)={vdd/2}
++ v(g12p)=0.1 v(g12n)=0.1 v(xo12.tail)=0.48 v(xo12.d1n)=0.25 v(xo12.d1p)=0.25
++ v(xo12.ncm)=0.3 v(xo12.cms)={vdd/2} v(xo12.ctail)={vdd/2}
+.nodeset v(o21p)={vdd/2} v(o21n)={vdd/2} v(l21p)={vdd/2} v(l21n)={vdd/2}
++ v(g21p)=0.1 v(g21n)=0.1 v(xo21.tail)=0.48 v(xo21.d1n)=0.25 v(xo21.d1p)=0.25
++ v(xo21.ncm)=0.3 v(xo21.cms)={vdd/2} v(xo21.ctail)={vdd/2}
+.nodeset v(o22p)={vdd/2} v(o22n)={vdd/2} v(l22p)={vdd/2} v(l22n)={vdd/2}
++ v(g22p)=0.1 v(g22n)=0.1 v(xo22.tail)=0.48 v(xo22.d1n)=0.25 v(xo22.d1p)=0.25
++ v(xo22.ncm)=0.3 v(xo22.cms)={vdd/2} v(xo22.ctail)={vdd/2}
+
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
@@ -244,36 +258,34 @@ save all
 
 * operating point
 op
-let vsup    = v(vdd)
 let ocm1    = (v(o12p) + v(o12n))/2
 let ocm2    = (v(o22p) + v(o22n))/2
-let ocm1ph1 = (v(o11p) + v(o11n))/2
-let ocm2ph1 = (v(o21p) + v(o21n))/2
 let vcmdc   = v(vcm)
+let ph1err1 = abs((v(o11p) + v(o11n))/2 - vcmdc)
+let ph1err2 = abs((v(o21p) + v(o21n))/2 - vcmdc)
 let tail11  = v(vdd) - v(xo11.tail)
 let tail12  = v(vdd) - v(xo12.tail)
 let tail21  = v(vdd) - v(xo21.tail)
 let tail22  = v(vdd) - v(xo22.tail)
-let pair11  = v(xo11.tail) - ((v(xo11.d1n)) + (v(xo11.d1p)) + abs((v(xo11.d1n)) - (v(xo11.d1p))))/2
-let pair12  = v(xo12.tail) - ((v(xo12.d1n)) + (v(xo12.d1p)) + abs((v(xo12.d1n)) - (v(xo12.d1p))))/2
-let pair21  = v(xo21.tail) - ((v(xo21.d1n)) + (v(xo21.d1p)) + abs((v(xo21.d1n)) - (v(xo21.d1p))))/2
-let pair22  = v(xo22.tail) - ((v(xo22.d1n)) + (v(xo22.d1p)) + abs((v(xo22.d1n)) - (v(xo22.d1p))))/2
-let tail1  = ((tail11) + (tail12) - abs((tail11) - (tail12)))/2
-let tail2  = ((tail21) + (tail22) - abs((tail21) - (tail22)))/2
-let tailmin = ((tail1) + (tail2) - abs((tail1) - (tail2)))/2
-let pairx1  = ((pair11) + (pair12) - abs((pair11) - (pair12)))/2
-let pairx2  = ((pair21) + (pair22) - abs((pair21) - (pair22)))/2
-let pairmin = ((pairx1) + (pairx2) - abs((pairx1) - (pairx2)))/2
-let vcmi_op = v(vcmib)
-let idd     = -i(vdd)
+let pn11    = v(xo11.tail) - v(xo11.d1n)
+let pp11    = v(xo11.tail) - v(xo11.d1p)
+let pn12    = v(xo12.tail) - v(xo12.d1n)
+let pp12    = v(xo12.tail) - v(xo12.d1p)
+let pn21    = v(xo21.tail) - v(xo21.d1n)
+let pp21    = v(xo21.tail) - v(xo21.d1p)
+let pn22    = v(xo22.tail) - v(xo22.d1n)
+let pp22    = v(xo22.tail) - v(xo22.d1p)
+compose tails values $&tail11 $&tail12 $&tail21 $&tail22
+compose pairs values $&pn11 $&pp11 $&pn12 $&pp12 $&pn21 $&pp21 $&pn22 $&pp22
+compose ph1errs values $&ph1err1 $&ph1err2
 let ocm1_mv     = ocm1*1000
 let ocm2_mv     = ocm2*1000
 let ocm1_err_mv = (ocm1 - vcmdc)*1000
 let ocm2_err_mv = (ocm2 - vcmdc)*1000
-let ocm_ph1_err_mv = ((abs(ocm1ph1 - vcmdc)) + (abs(ocm2ph1 - vcmdc)) + abs((abs(ocm1ph1 - vcmdc)) - (abs(ocm2ph1 - vcmdc))))/2*1000
-let tail_vsd_mv = tailmin*1000
-let pair_vsd_mv = pairmin*1000
-let vcmi_mv     = vcmi_op*1000
+let ocm_ph1_err_mv = vecmax(ph1errs)*1000
+let tail_vsd_mv = vecmin(tails)*1000
+let pair_vsd_mv = vecmin(pairs)*1000
+let vcmi_mv     = v(vcmib)*1000
 echo "ocm1_mv = $&ocm1_mv"
 echo "ocm2_mv = $&ocm2_mv"
 echo "ocm1_err_mv = $&ocm1_err_mv"
@@ -289,19 +301,22 @@ let vod1 = v(o12p) - v(o12n)
 let vod2 = v(o22p) - v(o22n)
 let vid1 = v(g12p) - v(g12n)
 let vid2 = v(g22p) - v(g22n)
-let gdb1 = db(deriv(vod1)/deriv(vid1))
-let gdb2 = db(deriv(vod2)/deriv(vid2))
+let gdb1 = db(abs(deriv(vod1))/(abs(deriv(vid1)) + 1e-12))
+let gdb2 = db(abs(deriv(vod2))/(abs(deriv(vid2)) + 1e-12))
 meas dc vlo1 when vod1=-0.56
 meas dc vhi1 when vod1=0.56
 meas dc vlo2 when vod2=-0.44
 meas dc vhi2 when vod2=0.44
-let from1 = (vlo1 + vhi1 - abs(vlo1 - vhi1))/2
-let to1   = (vlo1 + vhi1 + abs(vlo1 - vhi1))/2
-let from2 = (vlo2 + vhi2 - abs(vlo2 - vhi2))/2
-let to2   = (vlo2 + vhi2 + abs(vlo2 - vhi2))/2
+compose ends1 values $&vlo1 $&vhi1
+compose ends2 values $&vlo2 $&vhi2
+let from1 = vecmin(ends1)
+let to1   = vecmax(ends1)
+let from2 = vecmin(ends2)
+let to2   = vecmax(ends2)
 meas dc gain1 min gdb1 from=$&from1 to=$&to1
 meas dc gain2 min gdb2 from=$&from2 to=$&to2
-let gain_db = ((gain1) + (gain2) - abs((gain1) - (gain2)))/2
+compose gains values $&gain1 $&gain2
+let gain_db = vecmin(gains)
 echo "gain1_db = $&gain1"
 echo "gain2_db = $&gain2"
 echo "gain_db = $&gain_db"
@@ -439,10 +454,14 @@ let cm12 = cm12 - 360*floor((cm12 + 180)/360)
 let cm21 = cm21 - 360*floor((cm21 + 180)/360)
 let cm22 = cm22 - 360*floor((cm22 + 180)/360)
 
-let pm1_deg = ((pm11) + (pm12) - abs((pm11) - (pm12)))/2
-let pm2_deg = ((pm21) + (pm22) - abs((pm21) - (pm22)))/2
-let cm1_pm_deg = ((cm11) + (cm12) - abs((cm11) - (cm12)))/2
-let cm2_pm_deg = ((cm21) + (cm22) - abs((cm21) - (cm22)))/2
+compose margins1 values $&pm11 $&pm12
+compose margins2 values $&pm21 $&pm22
+compose cmargins1 values $&cm11 $&cm12
+compose cmargins2 values $&cm21 $&cm22
+let pm1_deg    = vecmin(margins1)
+let pm2_deg    = vecmin(margins2)
+let cm1_pm_deg = vecmin(cmargins1)
+let cm2_pm_deg = vecmin(cmargins2)
 let ugf_mhz    = fu1/1e6
 let xover1_mhz = fc12/1e6
 let xover2_mhz = fc22/1e6
