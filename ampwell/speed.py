@@ -17,7 +17,7 @@ def child_cpu_seconds():
 
 def run_deck(folder, ngspice="ngspice"):
     """Rerun a signoff run folder's deck in ngspice alone and return its CPU seconds."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     deck = folder / "run.sp"
     if not deck.is_file():
         raise FileNotFoundError(f"{deck} is missing; run the bench with signoff sim first")

@@ -313,13 +313,23 @@ end
 * ------------------------------------------------------------------------------
 
 let edge_max = 0
-foreach node p1 p1d p1db p1di p1dib p2 p2d p2db rst p1dt p1dtb
-  let tstart = 3*tper - 20n
-  if '$node' = 'p1dt' or '$node' = 'p1dtb'
-    let tstart = 9*tper - 20n
-  end
+let tstart = 3*tper - 20n
+foreach node p1 p1d p1db p1di p1dib p2 p2d p2db rst
   meas tran edge_r trig v($node) val=$&vlow rise=1 td=$&tstart targ v($node) val=$&vhigh rise=1 td=$&tstart
   meas tran edge_f trig v($node) val=$&vhigh fall=1 td=$&tstart targ v($node) val=$&vlow fall=1 td=$&tstart
+  echo "edges of $node: $&edge_r $&edge_f"
+  if edge_r > edge_max
+    let edge_max = edge_r
+  end
+  if edge_f > edge_max
+    let edge_max = edge_f
+  end
+end
+let tstart = 9*tper - 20n
+foreach node p1dt p1dtb
+  meas tran edge_r trig v($node) val=$&vlow rise=1 td=$&tstart targ v($node) val=$&vhigh rise=1 td=$&tstart
+  meas tran edge_f trig v($node) val=$&vhigh fall=1 td=$&tstart targ v($node) val=$&vlow fall=1 td=$&tstart
+  echo "edges of $node: $&edge_r $&edge_f"
   if edge_r > edge_max
     let edge_max = edge_r
   end

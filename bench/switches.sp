@@ -33,8 +33,8 @@ Crefn  vrefn  0  1n
 * ------------------------------------------------------------------------------
 
 * ck starts low so that every bootstrap capacitor is charged before the first
-* on phase. p2d runs in the other half period with 6 ns gaps, as in the
-* modulator.
+* on phase. ckb lags ck by 0.3 ns, as it does when the clock generator takes
+* it from ck, and p2d runs in the other half period with 6 ns gaps.
 Vck    ck_source  0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 12n} {tper})
 Rck    ck_source  ck  50
 Vckb   ckb_source 0 pulse({vdd} 0 {tper/2 + 0.3n} 1n 1n {tper/2 - 12n} {tper})

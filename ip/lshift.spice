@@ -5,7 +5,8 @@
 .subckt lshift d db q vdd vddd vss
 
 * pull-downs from the vdd domain
-* Twice the width that tt needs, for VDD 0.85 V against a 1.32 V keeper.
+* At ss_cold with VDD 0.85 V and VDDD 1.32 V these still win against keepers
+* eight times as wide, so the worst crossing has ample margin.
 Xpulla   nodea  d     vss    vss  sg13_lv_nmos w=1u   l=0.13u
 Xpullb   nodeb  db    vss    vss  sg13_lv_nmos w=1u   l=0.13u
 

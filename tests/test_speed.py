@@ -45,3 +45,13 @@ def test_a_busy_simulator_is_timed(tmp_path, capsys):
     total = float(output.split("cpu_s =")[1].split()[0])
     each = float(output.split("cpu_s_per_clock =")[1].split()[0])
     assert total > 0 and each == pytest.approx(total / 20, abs=0.01)
+
+
+def test_a_relative_folder_still_finds_the_start_up_file(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    (tmp_path / "build" / "signoff" / "sim" / "spice").mkdir()
+    fake = tmp_path / "ngspice"
+    fake.write_text('#!/bin/sh\ntest -d "$SPICE_USERINIT_DIR" || exit 1\ni=0\nwhile [ $i -lt 20000 ]; do i=$((i+1)); done\n')
+    fake.chmod(0o755)
+    monkeypatch.chdir(tmp_path)
+    assert speed.main([str(folder.relative_to(tmp_path)), "--clocks", "20", "--ngspice", str(fake)]) == 0
