@@ -42,6 +42,10 @@ XWP1D p1d vss    wire_phase
 XWP1I p1di vss   wire_phase
 XWP1T p1dt vss   wire_phase
 XWP2D p2d vss    wire_phase
+XWP1DB p1db vss  wire_phase
+XWP1IB p1dib vss wire_phase
+XWP1TB p1dtb vss wire_phase
+XWP2DB p2db vss  wire_phase
 XWRST rst vss    wire_phase
 XWD   d vss      wire_bit
 XWDB  db vss     wire_bit
