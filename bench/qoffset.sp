@@ -1,4 +1,4 @@
-* qoffset.sp   quantiser offset, one mismatch sample
+Ampwell quantiser offset bench
 * ==============================================================================
 * qoffset.sp   quantiser offset at mid-rail common mode
 * ==============================================================================

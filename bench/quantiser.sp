@@ -1,4 +1,4 @@
-* quantiser.sp   body-driven quantiser with its set-reset latch
+Ampwell quantiser bench
 * ==============================================================================
 * quantiser.sp   resolve time, sign, well current and junction bias
 * ==============================================================================
