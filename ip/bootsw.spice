@@ -38,9 +38,9 @@ Xfollow  ctrl   gate bottom vss  sg13_lv_nmos w=0.5u l=0.13u    ; passes the ful
 
 * n-well of Xcharge and Xtop
 * The shared well follows the top plate and stays reverse biased, so its
-* junction to the substrate is held as its capacitance. The 6 fF estimate
-* comes from the area and perimeter terms of the kit's ddnwpsub diode for a
-* 4 um by 3 um well at 1.5 V reverse bias. It is a parasitic, not a device.
-Xwell    top    vss  cparasitic c=6f
+* junction to the substrate is held as its capacitance, 9 fF, which the kit's
+* ddnwpsub diode gives for a 4 um by 3 um well at 1.5 V reverse bias. It is a
+* parasitic, not a device.
+Xwell    top    vss  cparasitic c=9f
 
 .ends bootsw

@@ -45,6 +45,22 @@ the typical corner unless the corner is named.
 
 | Figure | Limit | Value | Corner | Source | Make target |
 |---|---|---|---|---|---|
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000121 (density 0.25012) | tt | schematic | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0 (density 0.5) | tt | schematic | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000121 (density 0.74988) | tt | schematic | `make dc_pos` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0 | ss_cold | schematic | `make dc_pos CORNER=ss_cold` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000242 | ff_hot | schematic | `make dc_pos CORNER=ff_hot` |
+| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW | tt | schematic | `make dc_zero` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us | tt | schematic | `make startup` |
+| 1 mV resolved, slowest over common mode | at most 150 ns | 44.7 ns | tt | schematic | `make quantiser` |
+| Wrong decisions at +10 mV and -10 mV | 0 | 0 | tt | schematic | `make quantiser` |
+| Well current per input, 85 C, 0.2 V common mode | at most 200 nA (stretch) | 0.39 nA | tt at 85 C | schematic | `make quantiser` |
+| Quantiser offset sigma, 30 samples | at most 40 mV | 7.9 mV | tt | schematic | `make qoffset` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV | tt | schematic | `make ota_offset` |
+| OTA 1 phase margin, worse phase | at least 55 deg | 77.5 deg | tt | schematic | `make ota_loop` |
+| OTA 2 phase margin, worse phase | at least 55 deg | 81.3 deg | tt | schematic | `make ota_loop` |
+| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 63.8 deg, 67.8 deg | tt | schematic | `make ota_loop` |
+| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 1.59 s | tt | schematic | `make speed` |
 
 ## 3 Getting Started
 

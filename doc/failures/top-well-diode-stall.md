@@ -18,3 +18,12 @@ the capacitance that ddnwpsub gives for the well area (16 fF at 0.45 V, from
 an AC run of the diode between 0.2 V and 0.8 V). The leakage left out is under
 1 pA at 85 C, against the 200 nA well-current row. The OTA and the bootstrapped
 switch enter their well junctions the same way.
+
+## Bootstrapped switch well estimate
+
+The bench `wells`, which measures the kit's ddnwpsub diode at every well size
+and bias held as a capacitance in the blocks, found the bootstrapped switch's
+estimate 32% low: 6 fF entered, 8.7 fF to 8.9 fF from the diode at 1.5 V over
+the three corners. The hand figure had left out most of the perimeter term.
+The estimate is now 9 fF, and the bench holds every estimate within 25% of the
+diode as the project row `well_estimates`.
