@@ -50,7 +50,10 @@ the typical corner unless the corner is named.
 | Ones density error at +0.5 of full scale | at most 0.02 | 0.000121 (density 0.74988) | tt | schematic | `make dc_pos` |
 | Ones density error at +0.5 of full scale | at most 0.02 | 0 | ss_cold | schematic | `make dc_pos CORNER=ss_cold` |
 | Ones density error at +0.5 of full scale | at most 0.02 | 0.000242 | ff_hot | schematic | `make dc_pos CORNER=ff_hot` |
+| Ones density error at zero input | at most 0.02 | 0.000061 | ss_cold | schematic | `make dc_zero CORNER=ss_cold` |
+| Ones density error at zero input | at most 0.02 | 0 | ff_hot | schematic | `make dc_zero CORNER=ff_hot` |
 | Power from every supply, reference and bias source | at most 250 uW | 120.8 uW | tt | schematic | `make dc_zero` |
+| Test-mode code against the bits it counted | 0 LSB | 0 LSB (code 0 with +0.5 of full scale at the pins) | tt | schematic | `make testmode` |
 | Output common modes settled after the supply ramp | at most 20 us | 1.52 us | tt | schematic | `make startup` |
 | 1 mV resolved, slowest over common mode | at most 150 ns | 44.7 ns | tt | schematic | `make quantiser` |
 | Wrong decisions at +10 mV and -10 mV | 0 | 0 | tt | schematic | `make quantiser` |
