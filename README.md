@@ -65,6 +65,17 @@ the typical corner unless the corner is named.
 | OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 63.8 deg, 67.8 deg | tt | schematic | `make ota_loop` |
 | CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 1.59 s | tt | schematic | `make speed` |
 
+The power figure is the average over the 256 weighted clocks of every bench
+source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP, VREFN,
+the inputs, CLK and TEST. It holds the level shifter but not the standard-cell
+power of testctl, which runs as RTL; the plan budgets 16 uW for both on VDDD.
+
+The well junctions of the OTA, the quantiser and the bootstrapped switch are
+held in the blocks as the kit's parasitic capacitance, because the sign-off
+tool does not accept the kit's ddnwpsub diode inside a cell. The bench
+`wells` measures the diode itself at every well size and bias and holds the
+estimates within 25% of it; the leakage left out is at most 22 pA at ff_hot.
+
 ## 3 Getting Started
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
