@@ -59,7 +59,8 @@ lose margin or leave behaviour undefined.
      - VCMI = 0.10 V, input wells tied to the common source, long-channel
        CMFB loads.
      - ``ota_loop`` prints ``tail_vsd_mv`` and ``pair_vsd_mv`` at every
-       corner, held by the row ``ota_headroom``.
+       corner, held by the rows ``ota_tail_headroom`` and
+       ``ota_pair_headroom``.
    * - S5
      - The level shifter is never run at VDD 0.85 V with VDDD 1.32 V, where
        its pull-down must beat a strong keeper.

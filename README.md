@@ -63,7 +63,7 @@ the typical corner unless the corner is named.
 | OTA 1 phase margin, worse phase | at least 55 deg | 77.5 deg | tt | schematic | `make ota_loop` |
 | OTA 2 phase margin, worse phase | at least 55 deg | 81.3 deg | tt | schematic | `make ota_loop` |
 | OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 63.8 deg, 67.8 deg | tt | schematic | `make ota_loop` |
-| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 1.59 s | tt | schematic | `make speed` |
+| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 2.04 s | tt | schematic | `make speed` |
 
 The power figure is the average over the 256 weighted clocks of every bench
 source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP, VREFN,
@@ -123,3 +123,12 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 | `tests/` | unit tests of `ampwell/`, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review record and the design failure notes |
+
+## 6 Simulation Time
+
+A 20-clock run of the whole modulator at tt (`make speed`) takes 40.8
+CPU-seconds in ngspice, 2.04 s per clock, against the plan's target of 1.2 s,
+so the 288-clock DC benches take about 10 CPU-minutes each and the 1068-clock
+test-mode run took 34 CPU-minutes. The clock generator costs about a third of
+the time; a study of cheaper clock generators found none that keeps every
+figure of its timing table (see `doc/failures/clkgen-simulation-cost.md`).
