@@ -131,4 +131,5 @@ CPU-seconds in ngspice, 2.04 s per clock, against the plan's target of 1.2 s,
 so the 288-clock DC benches take about 10 CPU-minutes each and the 1068-clock
 test-mode run took 34 CPU-minutes. The clock generator costs about a third of
 the time; a study of cheaper clock generators found none that keeps every
-figure of its timing table (see `doc/failures/clkgen-simulation-cost.md`).
+figure of its timing table (the clock generator simulation-cost note in
+`doc/failures`).
