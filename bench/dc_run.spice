@@ -2,7 +2,9 @@
 * dc_run.spice   288-clock run, bitstream table and power
 * ==============================================================================
 
-.options method=gear
+* A 1 Tohm shunt from every node keeps the nodes that float between phases
+* solvable. At 1 pA per volt it moves a 2 pF plate by 0.1 uV in a phase.
+.options method=gear rshunt=1e12
 
 * The step given to tran is only a print interval well above the circuit's
 * own steps, because ngspice caps the time step at it when no TMAX is set.

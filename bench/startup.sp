@@ -35,7 +35,9 @@ RCLK   clk_s   clk    50
 RTEST  test    0      50
 CBIT   bit     0      3f
 
-.options method=gear
+* A 1 Tohm shunt from every node keeps the nodes that float between phases
+* solvable. At 1 pA per volt it moves a 2 pF plate by 0.1 uV in a phase.
+.options method=gear rshunt=1e12
 
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

@@ -5,7 +5,9 @@
 .param testlevel=1
 .include modulator.spice
 
-.options method=gear
+* A 1 Tohm shunt from every node keeps the nodes that float between phases
+* solvable. At 1 pA per volt it moves a 2 pF plate by 0.1 uV in a phase.
+.options method=gear rshunt=1e12
 
 .control
 save v(dout) v(sdo) v(tdone)
