@@ -2,17 +2,16 @@
 * dc_run.spice   288-clock run, bitstream table and power
 * ==============================================================================
 
-* A 1 Tohm shunt from every node keeps the nodes that float between phases
-* solvable. At 1 pA per volt it moves a 2 pF plate by 0.1 uV in a phase.
-.options method=gear rshunt=1e12
+.options method=gear
 
-* The step given to tran is only a print interval well above the circuit's
-* own steps, because ngspice caps the time step at it when no TMAX is set.
+* ngspice takes the step given to tran as the largest time step when no TMAX
+* is set, and scales its smallest step from it. 10 ns lies above the
+* circuit's own steps; 100 ns stopped runs with "Timestep too small".
 
 .control
 save v(dout) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vcm_s) i(vvcm) v(vrefp_s) i(vvrefp)
 + v(vrefn_s) i(vvrefn) v(inp_s) i(vinp) v(inn_s) i(vinn) v(clk_s) i(vclk) v(test_s) i(vtest)
-tran 100n 113.1u
+tran 10n 113.1u
 
 * bitstream for the ones density
 set wr_singlescale

@@ -35,13 +35,11 @@ RCLK   clk_s   clk    50
 RTEST  test    0      50
 CBIT   bit     0      3f
 
-* A 1 Tohm shunt from every node keeps the nodes that float between phases
-* solvable. At 1 pA per volt it moves a 2 pF plate by 0.1 uV in a phase.
-.options method=gear rshunt=1e12
+.options method=gear
 
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 100n 30u
+tran 10n 30u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
 set wr_singlescale

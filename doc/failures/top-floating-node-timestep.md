@@ -1,23 +1,23 @@
-# Modulator transient stops on floating nodes
+# Modulator transient stops with "Timestep too small"
 
 The first full sign-off run stopped three of the nine DC modulator runs with
-"Timestep too small ... cause unrecorded": dc_pos at ff_hot at 4.334 us,
-dc_pos at ss_cold at 38.87 us and dc_zero at tt at 102.76 us. The same decks
-had run to the end before two small changes (the bootstrapped switch's well
-estimate raised from 6 fF to 9 fF, and wire loads added on the phase
-complements), which moved the step sequence. A rerun of the saved ff_hot deck,
-with its Icarus image, stopped at exactly the same time, so the failure is
-deterministic. Raising the Newton iteration limit per time point (itl4=100)
-did not help: it stopped at the same time again.
+"Timestep too small ... cause unrecorded" and a last step of 1.25e-19 s:
+dc_pos at ff_hot at 4.334 us, dc_pos at ss_cold at 38.867 us (exactly on a
+falling CLK edge) and dc_zero at tt at 102.76 us. A rerun of each saved deck,
+with its copy of the Icarus image, stopped at exactly the same time, so the
+failure is deterministic. The decks had been moved from `tran 1n` to
+`tran 100n` to let the circuit set its own steps, and the earlier runs that
+passed at 100 ns only missed the fault by the step sequence.
 
-Several nodes have no DC path in part of the cycle: the left plates of the
-sampling capacitors between the sampling and reference phases, and the
-internal nodes of an open bootstrapped switch and of the quantiser's drain
-isolation. Their only conductance is junction leakage, so the matrix is
-nearly singular there and a small disturbance at an edge drives the step to
-nothing.
+Three changes were tried on the saved decks. Raising the iteration limit per
+time point (itl4=100) stopped at the same time. A 1 Tohm shunt on every node
+(rshunt=1e12) passed the ff_hot point but stopped dc_zero at tt at 45.1 us
+instead. A 2% band on the logic input bridges passed ff_hot and tt but
+stopped ss_cold at the same CLK edge. No device was named as the cause, which
+points at the step control and not at a device that fails to converge.
 
-The fix puts a 1 Tohm shunt from every node to ground in each top-level deck
-(`rshunt=1e12`). It draws 1 pA per volt, which moves a 2 pF plate by 0.1 uV
-in one phase and adds under 1 pA to each quantiser input against the 200 nA
-well-current row. The saved decks then ran past their failing times.
+ngspice takes the print step of `tran` as the largest step when no TMAX is
+given and derives its smallest allowed step from it, so a 100 ns print step
+raised the floor by a factor of 100 over the first decks. With `tran 10n`
+every saved deck ran past its failing time, at about 2% more CPU time than
+100 ns. Every top-level deck now gives 10 ns.
