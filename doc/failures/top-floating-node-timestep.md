@@ -19,5 +19,8 @@ points at the step control and not at a device that fails to converge.
 ngspice takes the print step of `tran` as the largest step when no TMAX is
 given and derives its smallest allowed step from it, so a 100 ns print step
 raised the floor by a factor of 100 over the first decks. With `tran 10n`
-every saved deck ran past its failing time, at about 2% more CPU time than
-100 ns. Every top-level deck now gives 10 ns.
+every saved deck ran past its failing time, and the dc_zero deck at tt ran
+to its end with the same figures as before (ones density 0.5, 120.8 uW). An
+earlier 20-clock comparison on a netlist with a behavioural clock generator
+had put 10 ns at 2% more CPU time than 100 ns. Every top-level deck now gives
+10 ns.
