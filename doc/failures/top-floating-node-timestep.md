@@ -24,3 +24,16 @@ to its end with the same figures as before (ones density 0.5, 120.8 uW). An
 earlier 20-clock comparison on a netlist with a behavioural clock generator
 had put 10 ns at 2% more CPU time than 100 ns. Every top-level deck now gives
 10 ns.
+
+## Second stop, at 10 ns
+
+The next sign-off run stopped dc_neg and dc_pos at tt with the same message,
+now with a last step of 1.25e-20 s, at 30.89 us and 87.53 us. Both times lie
+about 30 ns after a rising CLK edge, where the decision reaches the logic
+through the level shifter, and the earlier tt stop sat at the same place.
+The floor had only moved with the print step, so the step was collapsing at
+a crossing of an input bridge of the logic, whose low and high thresholds
+were both set to half of VDDD. The bridges now switch in a band from 49% to
+51% of VDDD. A 4-bit counter on a CLK with 10 ns edges through such a bridge
+counted exactly one edge per clock in Icarus, so the band adds no edge. The
+saved dc_neg and ss_cold dc_pos decks then ran past their failing times.
