@@ -4,7 +4,7 @@
 * junctions as a fixed capacitance. This bench measures the diode at every
 * well size and bias that the blocks assume, and the largest leakage.
 
-.param bias=0.45
+.param bias={vdd/2}
 
 VQ   quant  0  dc {bias} ac 1
 VT   tail   0  dc 0.5    ac 1

@@ -39,31 +39,42 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 ## 2 Results
 
-Table 1 gives the figures measured so far, each from the make target named
-beside it. Every figure comes from the schematic (no block is drawn yet), at
-the typical corner unless the corner is named.
+Table 1 gives the figures of the sign-off run of commit da4585d, made by
+`make test` in a fresh clone. The figures marked as from an earlier commit
+come from single-bench runs whose decks used a 100 ns print step. Every figure comes from the schematic,
+because no block is drawn yet. A single bench reruns with `make BENCH
+CORNER=...`.
 
-| Figure | Limit | Value | Corner | Source | Make target |
+| Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000121 (density 0.25012) | tt | schematic | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0 (density 0.5) | tt | schematic | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000121 (density 0.74988) | tt | schematic | `make dc_pos` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0 | ss_cold | schematic | `make dc_pos CORNER=ss_cold` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000242 | ff_hot | schematic | `make dc_pos CORNER=ff_hot` |
-| Ones density error at zero input | at most 0.02 | 0.000061 | ss_cold | schematic | `make dc_zero CORNER=ss_cold` |
-| Ones density error at zero input | at most 0.02 | 0 | ff_hot | schematic | `make dc_zero CORNER=ff_hot` |
-| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW | tt | schematic | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | 0 LSB (code 0 with +0.5 of full scale at the pins) | tt | schematic | `make testmode` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us | tt | schematic | `make startup` |
-| 1 mV resolved, slowest over common mode | at most 150 ns | 44.7 ns | tt | schematic | `make quantiser` |
-| Wrong decisions at +10 mV and -10 mV | 0 | 0 | tt | schematic | `make quantiser` |
-| Well current per input, 85 C, 0.2 V common mode | at most 200 nA (stretch) | 0.39 nA | tt at 85 C | schematic | `make quantiser` |
-| Quantiser offset sigma, 30 samples | at most 40 mV | 7.9 mV | tt | schematic | `make qoffset` |
-| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV | tt | schematic | `make ota_offset` |
-| OTA 1 phase margin, worse phase | at least 55 deg | 77.5 deg | tt | schematic | `make ota_loop` |
-| OTA 2 phase margin, worse phase | at least 55 deg | 81.3 deg | tt | schematic | `make ota_loop` |
-| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 63.8 deg, 67.8 deg | tt | schematic | `make ota_loop` |
-| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 2.04 s | tt | schematic | `make speed` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 | 0.000061 | stops (pending) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0 | 0.000061 | stops (pending) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 | 0 | stops (pending) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW | 109.7 uW | 143.0 uW (earlier commit) | `make dc_zero` |
+| Test-mode code against the bits it counted | 0 LSB | 20 LSB (pending) | | | `make testmode` |
+| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 20 LSB (pending) | | | `make testmode` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us | 2.69 us | 0.35 us | `make startup` |
+| 1 mV resolved, slowest over common mode | at most 150 ns | 44.7 ns | 53.1 ns | 67.4 ns | `make quantiser` |
+| Wrong decisions at +10 mV and -10 mV | 0 | 0 | 0 | 0 | `make quantiser` |
+| Well current per input at 85 C, 0.2 V common mode | at most 200 nA (stretch) | 0.39 nA | 0.66 nA | 0.19 nA | `make quantiser` |
+| Forward bias to an input well, 0.2 V common mode | at most 350 mV at ff_hot | | | 281 mV | `make quantiser CORNER=ff_hot` |
+| Quantiser offset sigma, 30 samples | at most 40 mV | 7.9 mV | 8.9 mV | 8.6 mV | `make qoffset` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV | 0.64 mV | 0.66 mV | `make ota_offset` |
+| OTA 1 phase margin, worse phase | at least 55 deg | 77.5 deg | 86.4 deg | 66.8 deg | `make ota_loop` |
+| OTA 2 phase margin, worse phase | at least 55 deg | 81.3 deg | 84.6 deg | 77.4 deg | `make ota_loop` |
+| OTA 1 common-mode phase margin | at least 45 deg | 63.8 deg | 63.4 deg | 65.2 deg | `make ota_loop` |
+| OTA 2 common-mode phase margin | at least 45 deg | 67.8 deg | 67.7 deg | 67.9 deg | `make ota_loop` |
+| Input-pair tail VSD, worse OTA | at least 150 mV | 400 mV | 289 mV | 580 mV | `make ota_loop` |
+| DAC gates off to quantiser reset falling | at least 1 ns | 5.07 ns | 8.19 ns | 3.39 ns | `make clkgen` |
+| Phase gap, shortest and longest | 3 ns to 12 ns | 5.23 to 5.38 ns | 8.51 to 8.65 ns | 3.56 to 3.64 ns | `make clkgen` |
+| Bootstrapped switch on-resistance | at most 2 kohm | 0.30 kohm | 0.52 kohm | 0.22 kohm | `make switches` |
+| Reference switch on-resistance | at most 3 kohm | 1.10 kohm | 2.10 kohm | 0.66 kohm | `make switches` |
+| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 2.04 s (earlier commit) | | | `make speed` |
+
+The DC runs at ff_hot stop with "Timestep too small" 36 ns to 40 ns after a
+rising CLK edge, and the test-mode code in the signed-off run differs from
+the bits counted; both stand in `signoff/pending` with their figures, and the
+failure notes in `doc/failures` record the runs.
 
 The power figure is the average over the 256 weighted clocks of every bench
 source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP, VREFN,

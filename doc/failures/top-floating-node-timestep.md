@@ -37,3 +37,13 @@ were both set to half of VDDD. The bridges now switch in a band from 49% to
 51% of VDDD. A 4-bit counter on a CLK with 10 ns edges through such a bridge
 counted exactly one edge per clock in Icarus, so the band adds no edge. The
 saved dc_neg and ss_cold dc_pos decks then ran past their failing times.
+
+## Third stop, at ff_hot, and the test-mode code
+
+With the band and the 10 ns step, the sign-off run of commit da4585d ran every
+DC deck at tt and ss_cold to its end, but all three at ff_hot stopped, at
+53.95 us, 98.86 us and 102.77 us, again 36 ns to 40 ns after a rising CLK
+edge. A rerun of the saved dc_neg deck stopped at 53.95 us again. The same run
+gave a test-mode code of 20 against 0 counted, with TDONE rising at edge 1027
+instead of 1058, where the run before the band gave 0 against 0. Neither cause
+is found yet; both rows stand open with these figures.
