@@ -46,4 +46,9 @@ DC deck at tt and ss_cold to its end, but all three at ff_hot stopped, at
 edge. A rerun of the saved dc_neg deck stopped at 53.95 us again. The same run
 gave a test-mode code of 20 against 0 counted, with TDONE rising at edge 1027
 instead of 1058, where the run before the band gave 0 against 0. Neither cause
-is found yet; both rows stand open with these figures.
+is found yet, and both rows stand open with these figures. A likely cause of
+the test-mode fault, not yet tested, is that a time point that falls inside
+the band hands X to Icarus on CLK, where a change from 0 to X and one from X
+to 1 each count as a rising edge, so some clocks count twice. The next step
+is a single threshold on CLK, RST_N and TEST, with the band kept on the bit
+alone, which is sampled well away from its own edges.
