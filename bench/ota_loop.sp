@@ -5,6 +5,8 @@ OTA loop gains under the integrator loads
 
 .include ../ip/ota.spice
 .include ../ip/bias.spice
+.include ../ip/dacsw.spice
+.include ../ip/bootsw.spice
 .include ../ip/wires.spice
 
 .option method=gear reltol=1e-4
@@ -13,11 +15,14 @@ OTA loop gains under the integrator loads
 * Integrator loads
 * ------------------------------------------------------------------------------
 
-* Switches are drawn in the state of the phase. A bootstrapped switch is its
-* NMOS with the gate held at the input plus VDD.
+* The reference switches are the dacsw block with D = 1 and its drivers held
+* at the phase, and an open bootstrapped switch is the bootsw block with its
+* clock low. A closed bootstrapped switch is its main NMOS with the gate held
+* at the input plus VDD, because its charged bootstrap capacitor has no DC
+* operating point.
 
 * integrator 1, phase 2: Cs1 between the references and the virtual grounds
-.subckt load1_phase2 vgp vgn lp ln vcmi vrefp vrefn vdd vss
+.subckt load1_phase2 vgp vgn lp ln vcmi vcm vrefp vrefn vdd vss
 XCFP  vgn lp   cap_cmim w=63.19u l=63.19u
 XCFN  vgp ln   cap_cmim w=63.19u l=63.19u
 XCSP  rpp lpp  cap_cmim w=36.46u l=36.46u
@@ -26,11 +31,14 @@ XMRP1 rpp vss vcmi vss  sg13_lv_nmos w=2u l=0.13u
 XMRN1 rpn vss vcmi vss  sg13_lv_nmos w=2u l=0.13u
 XMRP2 rpp vdd vgn  vss  sg13_lv_nmos w=2u l=0.13u
 XMRN2 rpn vdd vgp  vss  sg13_lv_nmos w=2u l=0.13u
-XREFP lpp vss vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XREFN lpn vdd vrefn vss sg13_lv_nmos w=2u l=0.13u ng=2
+XDAC  vdd vss vdd vrefp vrefn lpp lpn vdd vss  dacsw
+XSIP  vcm lpp vss vdd vdd vss  bootsw
+XSIN  vcm lpn vss vdd vdd vss  bootsw
+XSTP  vcm lpp vss vdd vdd vss  bootsw
+XSTN  vcm lpn vss vdd vdd vss  bootsw
 * integrator 2 sampling switches, open
-XS2P  lp  vss s2p  vss  sg13_lv_nmos w=4u l=0.13u ng=2
-XS2N  ln  vss s2n  vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XS2P  lp  s2p vss vdd vdd vss  bootsw
+XS2N  ln  s2n vss vdd vdd vss  bootsw
 XC2P  r2p s2p  cap_cmim w=12.86u l=12.86u
 XC2N  r2n s2n  cap_cmim w=12.86u l=12.86u
 RS2P  s2p vrefp 3k
@@ -46,7 +54,7 @@ XWON  ln  vss  wire_output
 .ends load1_phase2
 
 * integrator 1, phase 1: Cf1 alone, output sampled onto Cs2
-.subckt load1_phase1 vgp vgn lp ln vcmi vcm vdd vss
+.subckt load1_phase1 vgp vgn lp ln vcmi vcm vrefp vrefn vdd vss
 XCFP  vgn lp   cap_cmim w=63.19u l=63.19u
 XCFN  vgp ln   cap_cmim w=63.19u l=63.19u
 XCSP  rpp lpp  cap_cmim w=36.46u l=36.46u
@@ -57,9 +65,12 @@ XMRP2 rpp vss vgn  vss  sg13_lv_nmos w=2u l=0.13u
 XMRN2 rpn vss vgp  vss  sg13_lv_nmos w=2u l=0.13u
 RINP  lpp vcm  1k
 RINN  lpn vcm  1k
+XDAC  vdd vss vss vrefp vrefn lpp lpn vdd vss  dacsw
+XSTP  vcm lpp vss vdd vdd vss  bootsw
+XSTN  vcm lpn vss vdd vdd vss  bootsw
 * integrator 2 sampling: bootstrapped switch, Cs2, right plate to VCMI
-XS2P  lp  g2p s2p  vss  sg13_lv_nmos w=4u l=0.13u ng=2
-XS2N  ln  g2n s2n  vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XS2P  lp  g2p s2p  vss  sg13_lv_nmos w=8u l=0.13u ng=4
+XS2N  ln  g2n s2n  vss  sg13_lv_nmos w=8u l=0.13u ng=4
 EG2P  g2p lp  vdd vss 1
 EG2N  g2n ln  vdd vss 1
 XC2P  r2p s2p  cap_cmim w=12.86u l=12.86u
@@ -77,7 +88,7 @@ XWON  ln  vss  wire_output
 .ends load1_phase1
 
 * integrator 2, phase 2: Cs2 between the references and the virtual grounds
-.subckt load2_phase2 vgp vgn lp ln vcmi vrefp vrefn vdd vss
+.subckt load2_phase2 vgp vgn lp ln vcmi vcm vrefp vrefn vdd vss
 XCFP  vgn lp   cap_cmim w=18.20u l=18.20u
 XCFN  vgp ln   cap_cmim w=18.20u l=18.20u
 XCSP  rpp lpp  cap_cmim w=12.86u l=12.86u
@@ -86,8 +97,9 @@ XMRP1 rpp vss vcmi vss  sg13_lv_nmos w=1u l=0.13u
 XMRN1 rpn vss vcmi vss  sg13_lv_nmos w=1u l=0.13u
 XMRP2 rpp vdd vgn  vss  sg13_lv_nmos w=1u l=0.13u
 XMRN2 rpn vdd vgp  vss  sg13_lv_nmos w=1u l=0.13u
-XREFP lpp vss vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XREFN lpn vdd vrefn vss sg13_lv_nmos w=2u l=0.13u ng=2
+XDAC  vdd vss vdd vrefp vrefn lpp lpn vdd vss  dacsw
+XSIP  vcm lpp vss vdd vdd vss  bootsw
+XSIN  vcm lpn vss vdd vdd vss  bootsw
 * quantiser wells
 CQP   lp  vss  100f
 CQN   ln  vss  100f
@@ -100,7 +112,7 @@ XWON  ln  vss  wire_output
 .ends load2_phase2
 
 * integrator 2, phase 1: Cf2 alone
-.subckt load2_phase1 vgp vgn lp ln vcmi vcm vdd vss
+.subckt load2_phase1 vgp vgn lp ln vcmi vcm vrefp vrefn vdd vss
 XCFP  vgn lp   cap_cmim w=18.20u l=18.20u
 XCFN  vgp ln   cap_cmim w=18.20u l=18.20u
 XCSP  rpp lpp  cap_cmim w=12.86u l=12.86u
@@ -111,6 +123,7 @@ XMRP2 rpp vss vgn  vss  sg13_lv_nmos w=1u l=0.13u
 XMRN2 rpn vss vgp  vss  sg13_lv_nmos w=1u l=0.13u
 RINP  lpp vcm  1k
 RINN  lpn vcm  1k
+XDAC  vdd vss vss vrefp vrefn lpp lpn vdd vss  dacsw
 CQP   lp  vss  100f
 CQN   ln  vss  100f
 XWLP  lpp vss  wire_plate
@@ -172,7 +185,7 @@ VT11P l11p o11p dc 0 ac 0
 VT11N l11n o11n dc 0 ac 0
 IT11P 0 l11p dc 0 ac 0
 IT11N 0 l11n dc 0 ac 0
-XL11  g11p g11n l11p l11n vcmia vcm vdd 0  load1_phase1
+XL11  g11p g11n l11p l11n vcmia vcm vrefp vrefn vdd 0  load1_phase1
 RD11A l11p g11n 1g
 RD11B g11n vbna 1g
 RD11C l11n g11p 1g
@@ -189,7 +202,7 @@ VT12P l12p o12p dc 0 ac 0
 VT12N l12n o12n dc 0 ac 0
 IT12P 0 l12p dc 0 ac 0
 IT12N 0 l12n dc 0 ac 0
-XL12  g12p g12n l12p l12n vcmib vrefp vrefn vdd 0  load1_phase2
+XL12  g12p g12n l12p l12n vcmib vcm vrefp vrefn vdd 0  load1_phase2
 RD12A l12p g12n 1g
 RD12B g12n vbnb 1g
 RD12C l12n g12p 1g
@@ -206,7 +219,7 @@ VT21P l21p o21p dc 0 ac 0
 VT21N l21n o21n dc 0 ac 0
 IT21P 0 l21p dc 0 ac 0
 IT21N 0 l21n dc 0 ac 0
-XL21  g21p g21n l21p l21n vcmia vcm vdd 0  load2_phase1
+XL21  g21p g21n l21p l21n vcmia vcm vrefp vrefn vdd 0  load2_phase1
 RD21A l21p g21n 1g
 RD21B g21n vbna 1g
 RD21C l21n g21p 1g
@@ -223,7 +236,7 @@ VT22P l22p o22p dc 0 ac 0
 VT22N l22n o22n dc 0 ac 0
 IT22P 0 l22p dc 0 ac 0
 IT22N 0 l22n dc 0 ac 0
-XL22  g22p g22n l22p l22n vcmib vrefp vrefn vdd 0  load2_phase2
+XL22  g22p g22n l22p l22n vcmib vcm vrefp vrefn vdd 0  load2_phase2
 RD22A l22p g22n 1g
 RD22B g22n vbnb 1g
 RD22C l22n g22p 1g
@@ -247,6 +260,16 @@ CK22  k22 0 1
 .nodeset v(o22p)={vdd/2} v(o22n)={vdd/2} v(l22p)={vdd/2} v(l22n)={vdd/2}
 + v(g22p)=0.1 v(g22n)=0.1 v(xo22.tail)=0.48 v(xo22.d1n)=0.25 v(xo22.d1p)=0.25
 + v(xo22.ncm)=0.3 v(xo22.cms)={vdd/2} v(xo22.ctail)={vdd/2}
+
+* reference switch drivers at their logic levels
+.nodeset v(xl12.xdac.pgate_d)=0 v(xl12.xdac.ngate_d)={vdd} v(xl12.xdac.mid_d)=0
++ v(xl12.xdac.pgate_db)={vdd} v(xl12.xdac.ngate_db)=0
+.nodeset v(xl22.xdac.pgate_d)=0 v(xl22.xdac.ngate_d)={vdd} v(xl22.xdac.mid_d)=0
++ v(xl22.xdac.pgate_db)={vdd} v(xl22.xdac.ngate_db)=0
+.nodeset v(xl11.xdac.pgate_d)={vdd} v(xl11.xdac.ngate_d)=0 v(xl11.xdac.mid_d)=0
++ v(xl11.xdac.pgate_db)={vdd} v(xl11.xdac.ngate_db)=0
+.nodeset v(xl21.xdac.pgate_d)={vdd} v(xl21.xdac.ngate_d)=0 v(xl21.xdac.mid_d)=0
++ v(xl21.xdac.pgate_db)={vdd} v(xl21.xdac.ngate_db)=0
 
 * ------------------------------------------------------------------------------
 * Analyses

@@ -65,16 +65,19 @@ RDD   vgp  vb  1g
 * ------------------------------------------------------------------------------
 
 * offset_mv is the differential input, inp minus inn, at which the
-* differential output is zero.
+* differential output is zero. ocm_abs_mv is the output common mode off VCM
+* in either direction, so a row over the samples holds the worst of them.
 .control
 set num_threads=1
 op
 let offset_mv = (v(vgp) - v(vgn))*1000
 let out_diff_mv = (v(outp) - v(outn))*1000
 let ocm_err_mv = ((v(outp) + v(outn))/2 - v(vcm))*1000
+let ocm_abs_mv = abs(ocm_err_mv)
 echo "offset_mv = $&offset_mv"
 echo "out_diff_mv = $&out_diff_mv"
 echo "ocm_err_mv = $&ocm_err_mv"
+echo "ocm_abs_mv = $&ocm_abs_mv"
 .endc
 
 .end
