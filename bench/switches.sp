@@ -1,4 +1,4 @@
-switches: bootstrapped and reference switch on-resistance, bootstrap oxide stress
+switches: bootstrapped and reference switch on-resistance, bootstrap gate oxide
 * ==============================================================================
 * switches.sp   Sampling and reference switch testbench
 * ==============================================================================
@@ -33,11 +33,13 @@ Crefn  vrefn  0  1n
 * ------------------------------------------------------------------------------
 
 * ck starts low so that every bootstrap capacitor is charged before the first
-* on phase. ckb lags ck by 0.3 ns, as it does when the clock generator takes
-* it from ck, and p2d runs in the other half period with 6 ns gaps.
+* on phase. ckb lags ck by 0.5 ns, the longest lag of a complement behind its
+* phase in the clkgen bench (ss_cold). A longer lag leaves the top plate high
+* after the gate has fallen, which is the worst case for the oxide figure. p2d
+* runs in the other half period with 6 ns gaps.
 Vck    ck_source  0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 12n} {tper})
 Rck    ck_source  ck  50
-Vckb   ckb_source 0 pulse({vdd} 0 {tper/2 + 0.3n} 1n 1n {tper/2 - 12n} {tper})
+Vckb   ckb_source 0 pulse({vdd} 0 {tper/2 + 0.5n} 1n 1n {tper/2 - 12n} {tper})
 Rckb   ckb_source ckb 50
 Vp2d   p2d_source 0 pulse(0 {vdd} 6n 1n 1n {tper/2 - 12n} {tper})
 Rp2d   p2d_source p2d 50
@@ -157,45 +159,70 @@ end
 let dac_ron_kohm = dac_worst/1k
 echo "dac_ron_kohm = $&dac_ron_kohm"
 
-* Oxide stress is the largest gate-to-source or gate-to-drain voltage of any
-* device. The NMOS gate-to-body voltage is left out because the channel
-* screens the body whenever the bootstrapped gate is high.
-let stress = 0
-foreach inst xr0 xr7 xhigh xlow xtestp xtestn
-  let gate   = v({$inst}.xswitch.gate)
-  let top    = v({$inst}.xswitch.top)
-  let bottom = v({$inst}.xswitch.bottom)
-  let ctrl   = v({$inst}.xswitch.ctrl)
+* ------------------------------------------------------------------------------
+* Gate oxide of every bootstrapped switch device
+* ------------------------------------------------------------------------------
+
+* Each MOS gate against its drain, source and bulk, both signs, over the whole
+* run and at every input level. Xswitch, Xinput and Xfollow sit in the
+* isolated p-well on the bottom plate, so their bulk is the bottom plate.
+let oxide = 0
+foreach inst xr0 xr1 xr2 xr3 xr4 xr5 xr6 xr7 xhigh xlow xtestp xtestn
+  let gate    = v({$inst}.xswitch.gate)
+  let top     = v({$inst}.xswitch.top)
+  let bottom  = v({$inst}.xswitch.bottom)
+  let ctrl    = v({$inst}.xswitch.ctrl)
   let pin_in  = v({$inst}.in)
   let pin_out = v({$inst}.out)
+
+  * Xswitch, Xinput, Xfollow
   let envelope = abs(gate - pin_in)
   let across = abs(gate - pin_out)
   let envelope = (envelope + across + abs(envelope - across))/2
+  let across = abs(gate - bottom)
+  let envelope = (envelope + across + abs(envelope - across))/2
+  let across = abs(gate - ctrl)
+  let envelope = (envelope + across + abs(envelope - across))/2
+
+  * Xcharge
   let across = abs(gate - top)
   let envelope = (envelope + across + abs(envelope - across))/2
   let across = abs(gate - v(vdd))
   let envelope = (envelope + across + abs(envelope - across))/2
+
+  * Xbottom
   let across = abs(v(ckb) - bottom)
   let envelope = (envelope + across + abs(envelope - across))/2
-  let across = abs(gate - bottom)
+  let across = abs(v(ckb) - v(vss))
   let envelope = (envelope + across + abs(envelope - across))/2
-  let across = abs(ctrl - gate)
+
+  * Xoff
+  let across = abs(v(vdd) - v(ck))
   let envelope = (envelope + across + abs(envelope - across))/2
+  let across = abs(v(vdd) - v(vss))
+  let envelope = (envelope + across + abs(envelope - across))/2
+
+  * Xtop
   let across = abs(ctrl - top)
   let envelope = (envelope + across + abs(envelope - across))/2
+
+  * Xlift, Xstart
   let across = abs(v(ck) - ctrl)
   let envelope = (envelope + across + abs(envelope - across))/2
   let across = abs(v(ck) - bottom)
   let envelope = (envelope + across + abs(envelope - across))/2
-  let across = abs(v(ck) - v(vdd))
+  let across = abs(v(ck) - v(vss))
   let envelope = (envelope + across + abs(envelope - across))/2
-  let devmax = vecmax(envelope)
-  if devmax > stress
-    let stress = devmax
+
+  let device_max = vecmax(envelope)
+  if device_max > oxide
+    let oxide = device_max
+    set oxide_inst = $inst
   end
 end
-let boot_vgs_max_v = stress
-echo "boot_vgs_max_v = $&boot_vgs_max_v"
+let boot_oxide_max_v = oxide
+echo "worst gate oxide in $oxide_inst"
+echo "boot_oxide_max_v = $&boot_oxide_max_v"
 .endc
 
 .end

@@ -7,3 +7,5 @@ The excess was gate to output of the main device during the first nanoseconds of
 The fix was a long and narrow Xtop (0.3 um / 1 um), so that the gate rises over about 10 ns, and a main device twice as wide (8 um, with a 250 fF capacitor), so that the output follows the input closely while the gate rises. The gate-to-output overshoot fell to 0.80 V to 0.84 V at ss_cold and tt.
 
 A smaller excess remains at ss_cold. When Xtop starts to charge the gate, the bottom plate has just been released and floats for a moment, so it dips below ground and Xstart sees ck against a negative source. A wider Xinput (4 um) catches the plate sooner and reduced the dip from 47 mV to 24 mV, which leaves 0.89 V at VDD 0.85 V. The clock generator takes every ckb from its own ck, so that ckb lags ck on both edges and the bottom plate is held while the gate starts to rise. The turn-off edges add about 2 mV above VDD at tt and ff_hot.
+
+The oxide limit is the 1.2 V rating of the kit's sg13_lv devices, not VDD (Ampwell Architecture, section 5). The figure above left out the gate-to-bulk voltage, which the note on the bootstrapped switch gate-to-bulk voltage covers together with the present figures.
