@@ -12,7 +12,10 @@ TOP_BENCHES   := dc_neg dc_zero dc_pos testmode startup
 BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
 SAMPLED       := qoffset ota_offset
 
-.PHONY: all rtl demo test pytest signoff speed pending clean \
+SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
+SPEED   := speed_analog speed speed_rtl
+
+.PHONY: all rtl demo test pytest signoff speed sweep pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
 all: rtl
@@ -43,9 +46,17 @@ $(SAMPLED):
 demo: rtl
 	$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt
 
+# Each speed deck is rerun alone by ampwell.speed, one at a time, so that its
+# CPU time is not shared with another simulation.
 speed: rtl
-	$(SIGNOFF) sim $(CONFIG) speed --corner tt
-	$(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.speed/spec/speed/tt --clocks 20
+	@for deck in $(SPEED); do \
+	    $(SIGNOFF) sim $(CONFIG) $$deck --corner tt -j 1 > /dev/null || exit 1; \
+	    echo "$$deck:"; \
+	    $(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.$$deck/spec/$$deck/tt --clocks 20 || exit 1; \
+	done
+
+sweep: rtl
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at fs=$(SWEEP)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -32,6 +32,15 @@ def table_path(folder, name):
 # Ones density
 # -----------------------------------------------------------------------------
 
+def full_scale(given):
+    if given is not None:
+        return given
+    value = os.environ.get("SIGNOFF_FS")
+    if value is None:
+        raise waveform.WaveformError("no DC input: set --full-scale or SIGNOFF_FS")
+    return float(value)
+
+
 def ones(arguments):
     table = waveform.read_table(table_path(arguments.folder, arguments.table))
     time = waveform.column(table, "time")
@@ -39,7 +48,7 @@ def ones(arguments):
     bits = waveform.logic(time, waveform.column(table, "v(dout)"), at, high_level(arguments.high))
     value = density.ones_density(bits)
     print(f"ones_density = {value:.6f}")
-    print(f"ones_error = {abs(value - density.ideal_density(arguments.full_scale)):.6f}")
+    print(f"ones_error = {abs(value - density.ideal_density(full_scale(arguments.full_scale))):.6f}")
 
 
 # -----------------------------------------------------------------------------
@@ -60,6 +69,7 @@ def testmode(arguments):
     print(f"code_error_lsb = {abs(code - total)}")
     print(f"abs_code_lsb = {abs(code)}")
     print(f"tdone_edge = {first + 1}")
+    print(f"tdone_edge_error = {abs(first + 1 - testcode.done_edge(arguments.reset_edge))}")
 
 
 # -----------------------------------------------------------------------------
@@ -85,11 +95,12 @@ def main(argv=None):
     parser.add_argument("--high", type=float, help="logic high level in volts (default: $SIGNOFF_VDDD)")
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("ones", help="ones density error of a DC run")
-    one.add_argument("--full-scale", type=float, required=True, help="DC input in units of full scale")
+    one.add_argument("--full-scale", type=float, help="DC input in units of full scale (default: $SIGNOFF_FS)")
     one.add_argument("--table", default="bits.txt")
     one.set_defaults(run=ones)
     test = commands.add_parser("testmode", help="shifted-out code against the counted bits")
     test.add_argument("--table", default="test.txt")
+    test.add_argument("--reset-edge", type=int, default=2, help="first rising CLK edge with RST_N high")
     test.set_defaults(run=testmode)
     start = commands.add_parser("startup", help="settling of the output common modes after the supply ramp")
     start.add_argument("--table", default="cm.txt")

@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,7 +17,7 @@ def child_cpu_seconds():
 
 
 def run_deck(folder, ngspice="ngspice"):
-    """Rerun a signoff run folder's deck in ngspice alone and return its CPU seconds."""
+    """Rerun a signoff run folder's deck in ngspice alone; return its CPU seconds and its log."""
     folder = Path(folder).resolve()
     deck = folder / "run.sp"
     if not deck.is_file():
@@ -27,7 +28,20 @@ def run_deck(folder, ngspice="ngspice"):
     spent = child_cpu_seconds() - before
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode} on {deck}")
-    return spent
+    return spent, result.stdout
+
+
+def iterations(log):
+    """Newton iterations, accepted and rejected time points of the transient, from rusage all."""
+    found = {}
+    for name, pattern in (("newton", r"Transient iterations = (\d+)"),
+                          ("accepted", r"Accepted timepoints = (\d+)"),
+                          ("rejected", r"Rejected timepoints = (\d+)")):
+        match = re.search(pattern, log)
+        if match is None:
+            raise RuntimeError(f"the log has no line matching {pattern!r}; the deck must run 'rusage all'")
+        found[name] = int(match[1])
+    return found
 
 
 def per_clock(seconds, clocks):
@@ -45,9 +59,13 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     arguments = parser.parse_args(argv)
     try:
-        seconds = run_deck(arguments.folder, arguments.ngspice)
+        seconds, log = run_deck(arguments.folder, arguments.ngspice)
+        counts = iterations(log)
         print(f"cpu_s = {seconds:.2f}")
         print(f"cpu_s_per_clock = {per_clock(seconds, arguments.clocks):.3f}")
+        print(f"newton_per_clock = {per_clock(counts['newton'], arguments.clocks):.1f}")
+        print(f"accepted_points = {counts['accepted']}")
+        print(f"rejected_points = {counts['rejected']}")
     except (OSError, RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

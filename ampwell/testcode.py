@@ -7,6 +7,12 @@ import numpy as np
 COUNT = 1024
 BITS = 12
 
+# testctl's sequence in rising CLK edges: two synchroniser edges, one idle
+# edge, 30 settling edges, then the count, whose last edge raises TDONE
+SYNCHRONISER = 2
+IDLE = 1
+SETTLE = 30
+
 
 def decode(sdo, tdone):
     """The two's-complement code shifted out MSB first while TDONE is high."""
@@ -35,3 +41,8 @@ def counted(dout, first_done):
         raise ValueError(f"TDONE rose at sample {first_done}, before {COUNT} bits were counted")
     window = dout[start:first_done + 1]
     return int(2 * window.sum() - COUNT)
+
+
+def done_edge(reset_edge):
+    """The rising edge on which TDONE rises, for TEST high and reset released before reset_edge."""
+    return reset_edge + SYNCHRONISER + IDLE + SETTLE + COUNT - 1

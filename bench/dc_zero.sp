@@ -4,6 +4,7 @@
 .param fs=0
 .param testlevel=0
 .include modulator.spice
+.include bitreg.spice
 .include dc_run.spice
 
 .end

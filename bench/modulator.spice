@@ -47,4 +47,14 @@ VTEST  test_s  0  {testlevel*vddd}
 RTEST  test_s  test   50
 VRSTN  rst_n   0  pwl(0 0 {1.25*period} 0 {1.25*period + 1n} {vddd})
 
-.include testctl.spice
+* ------------------------------------------------------------------------------
+* Starting state
+* ------------------------------------------------------------------------------
+
+* CLK starts high, so the quantiser is deciding at the operating point. The
+* decision D = 1 is suggested, or its latch and the set-reset latch start
+* metastable and the first Newton iterations leave the kit's models at NaN,
+* which no later method of ngspice's operating point recovers from.
+.nodeset v(xdut.setp)={vdd} v(xdut.setn)=0 v(xdut.xsr.qb)=0 v(xdut.xsr.q)={vdd}
+.nodeset v(xdut.d)={vdd} v(xdut.db)=0 v(xdut.xq.gp)=0 v(xdut.xq.gn)={vdd}
+.nodeset v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}

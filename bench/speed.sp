@@ -1,15 +1,17 @@
-* speed: 20 clocks of the whole modulator at zero input, for CPU time
+* speed: 20 clocks of the whole modulator at zero input, with the bit path
 
 .include netlist.spice
 .param fs=0
 .param testlevel=0
 .include modulator.spice
+.include bitreg.spice
 
 .options method=gear
 
 .control
 save v(dout)
 tran 10n 7.8125u
+rusage all
 .endc
 
 .end

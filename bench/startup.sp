@@ -33,7 +33,9 @@ RINN   vcm     inn    1k
 VCLK   clk_s   0  pulse({vddd} 0 {half} 1n 1n {half - 1n} {period})
 RCLK   clk_s   clk    50
 RTEST  test    0      50
-CBIT   bit     0      3f
+VRSTN  rst_n   0  pwl(0 0 {ramp} 0 {ramp + 1n} {vddd})
+
+.include bitreg.spice
 
 .options method=gear
 

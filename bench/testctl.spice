@@ -5,11 +5,11 @@
 * The logic runs as its RTL, built by the Makefile into build/rtl, and each
 * output carries one standard-cell input.
 
-* The input bridges switch in a band of 2% of VDDD around its middle. With a
-* single threshold, the transient stopped with "Timestep too small" at some
-* crossings of the bit from the level shifter.
+* Every input bridge has one threshold at half VDDD. A band between in_low
+* and in_high hands X to Icarus for any time point inside it, and Icarus
+* counts 0 to X and X to 1 as two rising CLK edges.
 AIN  [clk rst_n test bit] [clk_l rst_n_l test_l bit_l]  logic_in
-.model logic_in adc_bridge(in_low={0.49*vddd} in_high={0.51*vddd})
+.model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 
 ACTL [clk_l rst_n_l test_l bit_l] [dout_l sdo_l tdone_l]  testctl_rtl
 .model testctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/testctl.vvp"]

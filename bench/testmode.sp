@@ -4,6 +4,7 @@
 .param fs=0.5
 .param testlevel=1
 .include modulator.spice
+.include testctl.spice
 
 .options method=gear
 

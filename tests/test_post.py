@@ -75,6 +75,34 @@ def test_testmode_figures(tmp_path, capsys):
     assert values["code_error_lsb"] == 0 and values["abs_code_lsb"] == abs(code)
 
 
+def test_ones_takes_the_input_from_the_sweep(tmp_path, capsys, monkeypatch):
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(-0.5, 300)}, 300)
+    monkeypatch.setenv("SIGNOFF_FS", "-0.5")
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones"]) == 0
+    assert figures(capsys)["ones_error"] < 0.008
+    monkeypatch.setenv("SIGNOFF_FS", "0.5")
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones"]) == 0
+    assert figures(capsys)["ones_error"] == pytest.approx(0.5, abs=0.008)
+
+
+def test_ones_without_an_input_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FS", raising=False)
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones"]) == 1
+
+
+@pytest.mark.parametrize("first, error", [(1057, 0), (1056, 1), (1058, 1), (1026, 31)])
+def test_testmode_holds_tdone_to_its_edge(tmp_path, capsys, first, error):
+    count = 1075
+    dout = np.zeros(count, dtype=int)
+    sdo, tdone = np.zeros(count, dtype=int), np.zeros(count, dtype=int)
+    tdone[first:first + 12] = 1
+    write_levels(tmp_path / "test.txt", {"dout": dout, "sdo": sdo, "tdone": tdone}, count)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "testmode"]) == 0
+    values = figures(capsys)
+    assert values["tdone_edge"] == first + 1 and values["tdone_edge_error"] == error
+
+
 def test_testmode_reports_a_code_that_differs(tmp_path, capsys):
     count, first = 1070, 1057
     dout = np.ones(count, dtype=int)

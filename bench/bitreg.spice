@@ -1,0 +1,20 @@
+* ==============================================================================
+* bitreg.spice   testctl bit path in kit standard cells
+* ==============================================================================
+
+* With TEST low only testctl's bit path acts: the bit is captured on the
+* falling CLK edge and moved to DOUT on the rising edge. These decks carry
+* that path as the sg13g2_stdcell flip-flops it maps to, on VDDD, because
+* any event-driven device on the analog matrix doubles the accepted time
+* points. The test-mode deck runs the whole RTL instead (testctl.spice).
+
+XCLKN  clk_n  clk    vddd 0        sg13g2_inv_1
+XCAPT  bit_c  bit_cn clk_n bit rst_n vddd 0   sg13g2_dfrbp_1
+XOUT   dout   dout_n clk  bit_c rst_n vddd 0  sg13g2_dfrbp_1
+
+* reset is asserted and CLK is high at the operating point
+.nodeset v(clk_n)=0 v(bit_c)=0 v(bit_cn)={vddd} v(dout)=0 v(dout_n)={vddd}
+
+* one sg13g2_stdcell input on each output
+CDOUT  dout  0 3f
+CBIT   bit   0 3f
