@@ -15,11 +15,11 @@ Table 1 gives the switch after the fix, from the schematic (`signoff sim signoff
 
 At ff_hot the worst pair is Xcharge gate to top plate, where the precharged top plate alone puts VDD (1.0 V) across the oxide. The on-resistance at tt fell from 0.30 kohm, because the body no longer lags the source. The clkgen bench, which loads the clock generator with six of these switches, meets every row at tt, ss_cold and ff_hot. The 20-clock speed deck at tt took 20,753 Newton iterations, against 21,891 with the switch on the substrate.
 
-The top-level runs do not single out either well model. Table 2 gives four versions of the switch in the dc_pos deck at tt and in the 20-clock speed deck at tt (`signoff sim signoff/ampwell.toml dc_pos --corner tt --schematic`, and the same for speed, each with the version named), from the schematic. Every stop is the "Timestep too small ... trouble with node ibias" collapse of the modulator note on the step collapse, which moves whenever anything changes the step sequence. The kit's isolbox stays, because it models the well's junctions over bias without an estimate.
+The top-level runs do not single out either well model. Table 2 gives four versions of the switch in the dc_pos deck at tt and in the 20-clock speed deck at tt (`signoff sim signoff/ampwell.toml dc_pos --corner tt --schematic`, and the same for speed, each with the version named), from the schematic. The speed deck changed between the first runs and the run of the estimate, so the later deck is marked. Every stop is the "Timestep too small ... trouble with node ibias" collapse of the modulator note on the step collapse, which moves whenever anything changes the step sequence. The kit's isolbox stays, because it models the well's junctions over bias without an estimate.
 
 | Switch version | dc_pos at tt | speed at tt |
 |---|---|---|
-| bulk on the substrate, as before | ran, ones error 0.000061 | ran, 20,811 Newton iterations |
+| bulk on the substrate, as before | ran, ones error 0.000061 | ran, 21,891 (later deck 20,811) Newton iterations |
 | isolated p-well, kit's isolbox (kept) | stops at 3.947 us | ran, 20,753 Newton iterations |
-| isolated p-well, 25 fF estimate in place of isolbox | ran, ones error 0.000484 | stops at 1.367 us |
+| isolated p-well, 25 fF estimate in place of isolbox | ran, ones error 0.000484 | stops at 1.367 us (later deck) |
 | bulk on the bottom plate with no well junction | stops at 43.56 us | not run |
