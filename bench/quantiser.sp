@@ -63,6 +63,12 @@ rin     ins   inn   5k
 xq      inp   inn   rst   outp  outn  ibias vdd   vss   quantiser
 xl      outp  outn  d     db    vdd   vss   qlatch
 
+* Input wells to substrate, two drawn wells per input, entered as the kit's
+* parasitic capacitance at the ddnwpsub figure for their area (bench wells),
+* because the layout extraction does not carry the well junction.
+xwellp  inp   vss   cparasitic c=29f
+xwelln  inn   vss   cparasitic c=29f
+
 * Each of d and db drives four DAC switch gates of W = 1u, 20 fF of wire and
 * the level shifter input.
 xgdn1   vss   d     vss   vss   sg13_lv_nmos w=1u l=0.13u

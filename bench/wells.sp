@@ -1,8 +1,10 @@
 * wells: the kit's n-well junction against the estimates held in the blocks
 
 * The blocks cannot hold the kit's ddnwpsub diode, so each enters its well
-* junctions as a fixed capacitance. This bench measures the diode at every
-* well size and bias that the blocks assume, and the largest leakage.
+* junctions as a fixed capacitance, and the drawn quantiser's input wells are
+* entered where the quantiser is instantiated. This bench measures the diode
+* at every well size and bias that these estimates assume, and the largest
+* leakage.
 
 .param bias={vdd/2}
 
@@ -11,7 +13,9 @@ VT   tail   0  dc 0.5    ac 1
 VC   cmfb   0  dc {bias} ac 1
 VB   boot   0  dc 1.5    ac 1
 
-XDQ  quant  0  ddnwpsub w=5.6u l=6.6u
+* the quantiser's two drawn wells per input, 7.68 um x 2.97 um each
+XDQ1 quant  0  ddnwpsub w=7.68u l=2.97u
+XDQ2 quant  0  ddnwpsub w=7.68u l=2.97u
 XDT  tail   0  ddnwpsub w=40u  l=8u
 XDC  cmfb   0  ddnwpsub w=14u  l=6u
 XDB  boot   0  ddnwpsub w=4u   l=3u
@@ -24,9 +28,9 @@ let cmfb_ff  = -imag(i(vc))/(2*pi*1meg)*1e15
 let boot_ff  = -imag(i(vb))/(2*pi*1meg)*1e15
 print quant_ff tail_ff cmfb_ff boot_ff
 
-* estimates held in quantiser, ota and bootsw
+* estimates held beside the quantiser, and in ota and bootsw
 let errors = vector(4)
-let errors[0] = abs(16/quant_ff - 1)*100
+let errors[0] = abs(29/quant_ff - 1)*100
 let errors[1] = abs(59/tail_ff - 1)*100
 let errors[2] = abs(25/cmfb_ff - 1)*100
 let errors[3] = abs(9/boot_ff - 1)*100

@@ -24,6 +24,8 @@ XINT2 x1p x1n vcm x2p x2n p1 p2 p1d p1db p2d d db
 
 * quantiser wells on the second integrator's outputs
 XQ    x2p x2n rst setp setn iquant vdd vss   quantiser
+XWQP  x2p vss   cparasitic c=29f
+XWQN  x2n vss   cparasitic c=29f
 XSR   setp setn d db vdd vss   qlatch
 
 * ------------------------------------------------------------------------------
@@ -49,8 +51,6 @@ XWP2DB p2db vss  wire_phase
 XWRST rst vss    wire_phase
 XWD   d vss      wire_bit
 XWDB  db vss     wire_bit
-XWSP  setp vss   wire_plate
-XWSN  setn vss   wire_plate
 XWVCM vcm vss    wire_reference
 XWVCI vcmi vss   wire_reference
 XWRP  vrefp vss  wire_reference

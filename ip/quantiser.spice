@@ -24,16 +24,16 @@ xmspeed spd   ibias vdd   vdd   sg13_lv_pmos w=2u   l=2u ng=1
 * about 0.17 of gm, so the pair is large in area for offset. W/L = 2 is a
 * compromise: narrower lifts the common source and keeps the drains in
 * saturation while the outputs rise, wider keeps the source junction within
-* 0.35 V of a 0.2 V well at ff_hot.
-xm1     dn    vss   tail  inp   sg13_lv_pmos w=6u   l=3u ng=1
-xm2     dp    vss   tail  inn   sg13_lv_pmos w=6u   l=3u ng=1
+* 0.35 V of a 0.2 V well at ff_hot. Each input is drawn as two halves in
+* wells of their own, on the diagonals of a common-centroid quad.
+xm1a    dn    vss   tail  inp   sg13_lv_pmos w=3u   l=3u ng=2
+xm1b    dn    vss   tail  inp   sg13_lv_pmos w=3u   l=3u ng=2
+xm2a    dp    vss   tail  inn   sg13_lv_pmos w=3u   l=3u ng=2
+xm2b    dp    vss   tail  inn   sg13_lv_pmos w=3u   l=3u ng=2
 
-* Well to substrate, two wells of about 5.6u x 3.3u per input, entered as
-* the capacitance of the kit's ddnwpsub for that area: 18 fF at 0.2 V, 16 fF
-* at 0.45 V and 15 fF at 0.8 V. Its leakage, under 1 pA at 85 C, is left out.
-* The diode itself stiffened the top-level transient to a halt.
-xwellp  inp   vss   cparasitic c=16f
-xwelln  inn   vss   cparasitic c=16f
+* The input wells' junction to the substrate is not part of this cell. It
+* is entered where the quantiser is instantiated, because the layout
+* extraction does not carry it and LVS has no device to match it with.
 
 * ------------------------------------------------------------------------------
 * Drain isolation
@@ -59,11 +59,18 @@ xminvnn gn    outn  vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 * reset to ground while rst is high, sized for release matching
 xmrstp  outp  rst   vss   vss   sg13_lv_nmos w=1u   l=0.5u
 xmrstn  outn  rst   vss   vss   sg13_lv_nmos w=1u   l=0.5u
-* regeneration, large in area because its offset share equals the input pair's
-xmlatp  outp  outn  vss   vss   sg13_lv_nmos w=3u   l=3u
-xmlatn  outn  outp  vss   vss   sg13_lv_nmos w=3u   l=3u
+* Regeneration, large in area for offset. Each side is two 3 um halves of a
+* common-centroid quad. Keep the halves at least 3 um wide: narrower fingers
+* carry less current, which lifts the balanced output level until the input
+* drains leave saturation, and at ss_cold the latch then fails to regenerate.
+xmlatpa outp  outn  vss   vss   sg13_lv_nmos w=3u   l=3u
+xmlatpb outp  outn  vss   vss   sg13_lv_nmos w=3u   l=3u
+xmlatna outn  outp  vss   vss   sg13_lv_nmos w=3u   l=3u
+xmlatnb outn  outp  vss   vss   sg13_lv_nmos w=3u   l=3u
 * speed-up pair, 1 uA each, long for matching, wells on their common source
-xmspp   outp  outn  spd   spd   sg13_lv_pmos w=4u   l=2u
-xmspn   outn  outp  spd   spd   sg13_lv_pmos w=4u   l=2u
+xmsppa  outp  outn  spd   spd   sg13_lv_pmos w=2u   l=2u
+xmsppb  outp  outn  spd   spd   sg13_lv_pmos w=2u   l=2u
+xmspna  outn  outp  spd   spd   sg13_lv_pmos w=2u   l=2u
+xmspnb  outn  outp  spd   spd   sg13_lv_pmos w=2u   l=2u
 
 .ends quantiser
