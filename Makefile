@@ -15,10 +15,13 @@ SAMPLED       := qoffset ota_offset
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
-.PHONY: all rtl demo test pytest signoff speed sweep pending clean \
+.PHONY: all rtl demo test pytest signoff speed sweep long pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
-all: rtl
+all: rtl layout
+
+include layout/layout.mk
+include bench/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -34,13 +37,13 @@ build/rtl/testctl.vvp: rtl/testctl.sv
 # Benches, one corner at a time (make dc_zero CORNER=ss_cold)
 # ------------------------------------------------------------------------------
 
-$(TOP_BENCHES): rtl
+$(TOP_BENCHES): rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-$(SAMPLED):
+$(SAMPLED): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 30
 
 demo: rtl
@@ -55,19 +58,25 @@ speed: rtl
 	    $(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.$$deck/spec/$$deck/tt --clocks 20 || exit 1; \
 	done
 
-sweep: rtl
+sweep: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at fs=$(SWEEP)
+
+# 4096 clocks at zero input, one run folder per corner, all three at once
+long: rtl layout
+	@for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) long --corner $$corner -j 1 --out build/long/$$corner & \
+	done; wait
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -147,3 +147,41 @@ lose margin or leave behaviour undefined.
      - M
      - Given in the datasheet.
      - Not built yet: the datasheet.
+   * - R5
+     - Every top-level deck can stop with "Timestep too small" after tens to
+       hundreds of clocks, at every corner. ngspice names the first node of
+       its matrix, ibias. A Newton attempt across a fast flip leaves NaN in
+       the iterate, and every smaller step restarts from it, because the
+       kit's MOS and rppd models run through OSDI with no predictor and the
+       MOS model has no voltage limiting.
+     - S
+     - Not fixed. No deck setting tried (trap, TMAX, chgtol) or latch input
+       buffering removed the stop, and neither ngspice's retry nor the kit's
+       model can be changed here. The DC decks give the operating point a
+       starting state, so that it no longer ends in NaN at ss_cold.
+     - ``make long`` (4,096 clocks at each corner), ``make sweep`` and every
+       top-level deck at every corner. The failure note on the modulator
+       transient stopping with NaN records the runs.
+   * - R6
+     - The event-driven bridges into the RTL about double the accepted time
+       points of a deck, even when their input never changes.
+     - M
+     - The DC, start-up and speed decks carry testctl's bit path as the
+       sg13g2_stdcell flip-flops it maps to. Only the test-mode deck runs the
+       RTL through d_cosim.
+     - ``make speed`` prints Newton iterations per clock for the analog
+       blocks alone, with the bit path and with the RTL.
+   * - R7
+     - An input bridge with a band between its thresholds hands X to Icarus,
+       which counts 0 to X and X to 1 as two rising CLK edges.
+     - S
+     - One threshold at half VDDD on every input bridge.
+     - ``testmode`` prints ``tdone_edge_error``, held to zero by the row
+       ``test_done_edge``.
+   * - R8
+     - The bootstrapped switch's oxide target was VDD. The limit is the kit's
+       1.2 V rating for sg13_lv devices.
+     - M
+     - The target is 1.2 V across every gate oxide of the switch.
+     - ``switches`` prints the worst gate-oxide voltage of every device of
+       the switch, held by the row ``boot_oxide``.

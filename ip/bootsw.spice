@@ -45,7 +45,11 @@ Xfollow  ctrl   gate bottom bottom sg13_lv_nmos w=0.5u l=0.13u ; passes the full
 * the 1.2 V rating. The p-well on the bottom plate sits at the input while the
 * switch is on and at vss while it is off. Its n-well on vdd stays reverse
 * biased over the input range.
-Xiso     bottom vdd  vss  isolbox w=8u l=6u
+* The well's junction to its n-well is held as its capacitance, 25 fF, the
+* middle of the 22 fF to 28 fF that the kit's dpwdnw diode gives for an
+* 8 um by 6 um well over the input range. The isolbox device itself, with
+* its diodes, stopped the modulator transient at the diode's inner node.
+Xiso     bottom vdd  cparasitic c=25f
 
 * n-well of Xcharge and Xtop
 * The shared well follows the top plate and stays reverse biased, so its
