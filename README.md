@@ -39,59 +39,66 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 ## 2 Results
 
-Table 1 gives the figures of the sign-off run of commit da4585d, made by
-`make test` in a fresh clone. The figures marked as from an earlier commit
-come from single-bench runs whose decks used a 100 ns print step. Every figure comes from the schematic,
-because no block is drawn yet. A single bench reruns with `make BENCH
+Table 1 gives the figures with the run that made each. Figures of the
+quantiser come from its extracted layout (`signoff run
+signoff/quantiser.toml`), and all others from the schematic. Figures marked
+"earlier run" come from the sign-off run of commit da4585d, before the
+changes of this revision, and the DC and test-mode rows now stand open, as
+the paragraph below the table says. A single bench reruns with `make BENCH
 CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 | 0.000061 | stops (pending) | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0 | 0.000061 | stops (pending) | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 | 0 | stops (pending) | `make dc_pos` |
-| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW | 109.7 uW | 143.0 uW (earlier commit) | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | 20 LSB (pending) | | | `make testmode` |
-| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 20 LSB (pending) | | | `make testmode` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us | 2.69 us | 0.35 us | `make startup` |
-| 1 mV resolved, slowest over common mode | at most 150 ns | 44.7 ns | 53.1 ns | 67.4 ns | `make quantiser` |
-| Wrong decisions at +10 mV and -10 mV | 0 | 0 | 0 | 0 | `make quantiser` |
-| Well current per input at 85 C, 0.2 V common mode | at most 200 nA (stretch) | 0.39 nA | 0.66 nA | 0.19 nA | `make quantiser` |
-| Forward bias to an input well, 0.2 V common mode | at most 350 mV at ff_hot | | | 281 mV | `make quantiser CORNER=ff_hot` |
-| Quantiser offset sigma, 30 samples | at most 40 mV | 7.9 mV | 8.9 mV | 8.6 mV | `make qoffset` |
-| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV | 0.64 mV | 0.66 mV | `make ota_offset` |
-| OTA 1 phase margin, worse phase | at least 55 deg | 77.5 deg | 86.4 deg | 66.8 deg | `make ota_loop` |
-| OTA 2 phase margin, worse phase | at least 55 deg | 81.3 deg | 84.6 deg | 77.4 deg | `make ota_loop` |
-| OTA 1 common-mode phase margin | at least 45 deg | 63.8 deg | 63.4 deg | 65.2 deg | `make ota_loop` |
-| OTA 2 common-mode phase margin | at least 45 deg | 67.8 deg | 67.7 deg | 67.9 deg | `make ota_loop` |
-| Input-pair tail VSD, worse OTA | at least 150 mV | 400 mV | 289 mV | 580 mV | `make ota_loop` |
-| DAC gates off to quantiser reset falling | at least 1 ns | 5.07 ns | 8.19 ns | 3.39 ns | `make clkgen` |
-| Phase gap, shortest and longest | 3 ns to 12 ns | 5.23 to 5.38 ns | 8.51 to 8.65 ns | 3.56 to 3.64 ns | `make clkgen` |
-| Bootstrapped switch on-resistance | at most 2 kohm | 0.30 kohm | 0.52 kohm | 0.22 kohm | `make switches` |
-| Reference switch on-resistance | at most 3 kohm | 1.10 kohm | 2.10 kohm | 0.66 kohm | `make switches` |
-| CPU time per clock, 20-clock top-level run | at most 1.2 s (design target) | 2.04 s (earlier commit) | | | `make speed` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (earlier run) | 0.000061 (earlier run) | stops (pending) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0 (earlier run) | 0.000061 (earlier run) | stops (pending) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (earlier run) | 0 (earlier run) | stops (pending) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW (earlier run) | | | `make dc_zero` |
+| Test-mode code against the bits it counted | 0 LSB | stops (pending) | | | `make testmode` |
+| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stops (pending) | | | `make testmode` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (earlier run) | 0.35 us (earlier run) | `make startup` |
+| 1 mV resolved, slowest over common mode, extracted | at most 150 ns | | | 82.8 ns, worst of all three corners | `signoff run signoff/quantiser.toml` |
+| Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV (earlier run) | 0.64 mV (earlier run) | 0.66 mV (earlier run) | `make ota_offset` |
+| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | | 63.4 and 67.7 deg | | `make ota_loop CORNER=ss_cold` |
+| Input-pair tail and pair VSD, worse OTA | at least 150 mV | | 289 and 229 mV | | `make ota_loop CORNER=ss_cold` |
+| Bootstrapped switch on-resistance | at most 2 kohm | 0.19 kohm | 0.30 kohm | 0.16 kohm | `make switches` |
+| Worst gate-oxide voltage of the bootstrapped switch | at most 1.2 V | 0.95 V | 0.88 V | 1.01 V | `make switches` |
+| Reference switch on-resistance | at most 3 kohm | 1.10 kohm (earlier run) | 2.10 kohm (earlier run) | 0.66 kohm | `make switches` |
+| Well junction estimates against the kit's diode | within 25% | | 3.6% | | `make wells CORNER=ss_cold` |
 
-The DC runs at ff_hot stop with "Timestep too small" 36 ns to 40 ns after a
-rising CLK edge, and the test-mode code in the signed-off run differs from
-the bits counted; both stand in `signoff/pending` with their figures, and the
-failure notes in `doc/failures` record the runs.
+Every top-level transient can stop with "Timestep too small" after tens to
+hundreds of clocks, at any corner. A Newton attempt across a fast latch flip
+leaves NaN in ngspice's iterate, and every smaller step restarts from it,
+because the kit's MOS and rppd models run through OSDI with no predictor and
+the MOS model has no voltage limiting. Whether a DC or test-mode row gets a
+figure therefore depends on where its run stops, so those rows stand in
+`signoff/pending` with the mechanism, and the failure note on the modulator
+transient stopping with NaN records every setting tried. The quantiser rows
+of the modulator configuration (offset, sign, forward bias, well current)
+are judged on the extracted quantiser by `make test`.
 
 The power figure is the average over the 256 weighted clocks of every bench
-source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP, VREFN,
-the inputs, CLK and TEST. It holds the level shifter but not the standard-cell
-power of testctl, which runs as RTL; the plan budgets 16 uW for both on VDDD.
+source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP,
+VREFN, the inputs, CLK and TEST. In the DC decks testctl's bit path runs as
+the sg13g2_stdcell flip-flops it maps to, on VDDD, so their power is in the
+figure.
 
-The well junctions of the OTA, the quantiser and the bootstrapped switch are
-held in the blocks as the kit's parasitic capacitance, because the sign-off
-tool does not accept the kit's ddnwpsub diode inside a cell. The bench
-`wells` measures the diode itself at every well size and bias and holds the
-estimates within 25% of it; the leakage left out is at most 22 pA at ff_hot.
+The well junctions of the OTA, the quantiser's input wells and the
+bootstrapped switch's isolated p-well are held as the kit's parasitic
+capacitance. The quantiser's are placed at the level above it, because its
+extraction does not carry them. The bench `wells` measures the kit's diode
+at every well size and bias and holds the estimates within 25% of it.
+
+The block benches were also run at the crossings that the corners leave out
+(`make crossings`, outside CI), and `doc/crossings.rst` gives the results.
 
 ## 3 Getting Started
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and
-`signoff`, the project's sign-off tool. `.ci/run` installs the Python packages
+Verilog 13, GNU make, Python 3 with numpy, scipy, matplotlib and pytest,
+KLayout's Python module in `$PYTHON_EXE` for the quantiser layout, Magic and
+Netgen for its extraction and LVS, and `signoff`, the project's sign-off
+tool. `.ci/run` installs the Python packages
 and make on a fresh machine. Two commands do the rest:
 
 ```
@@ -99,7 +106,8 @@ make demo    # the whole modulator at tt on +0.5 of full scale: ones density and
 make test    # build from source, run the unit tests, then signoff run on every configuration
 ```
 
-`make test` ends with `signoff run` on `signoff/ampwell.toml` and prints
+`make test` builds the quantiser's GDS into `build/gds/` and ends with
+`signoff run` on `signoff/ampwell.toml` and `signoff/quantiser.toml`, then prints
 `signoff/pending`, the list of rows and parts not met or not built yet. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list.
@@ -129,18 +137,28 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 |---|---|
 | `ip/` | one subcircuit per leaf block, the integrator and top levels, estimated wire loads |
 | `rtl/` | testctl in SystemVerilog |
+| `layout/` | the quantiser layout script (klayout.db with the kit's PCells) and its picture |
 | `bench/` | ngspice benches and their shared fixtures |
 | `ampwell/` | figures computed from bench waveforms (ones density, test code, settling, CPU time) |
-| `tests/` | unit tests of `ampwell/`, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of `ampwell/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review record and the design failure notes |
 
 ## 6 Simulation Time
 
-A 20-clock run of the whole modulator at tt (`make speed`) takes 40.8
-CPU-seconds in ngspice, 2.04 s per clock, against the plan's target of 1.2 s,
-so the 288-clock DC benches take about 10 CPU-minutes each and the 1068-clock
-test-mode run took 34 CPU-minutes. The clock generator costs about a third of
-the time; a study of cheaper clock generators found none that keeps every
-figure of its timing table (the clock generator simulation-cost note in
-`doc/failures`).
+`make speed` runs three 20-clock decks of the whole modulator at zero input
+at tt and prints Newton iterations per clock, which repeat exactly, with CPU
+seconds, which depend on the machine's load. The figures below are from one
+run of `make speed` on a machine shared with other simulations.
+
+| Deck | Newton iterations per clock | CPU seconds per clock |
+|---|---|---|
+| speed_analog, analog blocks alone | 887 | 1.20 |
+| speed, with testctl's bit path as kit flip-flops | 1002 | 2.33 |
+| speed_rtl, with testctl as RTL through d_cosim | 1620 | 2.37 |
+
+The design target is 1.2 CPU-seconds per clock at tt with the logic in the
+deck, which the deck with the bit path misses. The clock generator costs
+about a third of the time, and a study of cheaper clock generators found
+none that keeps every figure of its timing table (the clock generator
+simulation-cost note in `doc/failures`).
