@@ -59,3 +59,25 @@ time of the stop, or "ran" for a run that reached its end.
 | buffered latch inputs, chgtol 1e-16 | | | 148.9 us |
 | buffered latch inputs, chgtol 1e-17 | | 8.4 us | |
 
+Every setting in Table 1 cost Newton iterations without removing the stop.
+On the 20-clock deck at tt, chgtol 1e-16 with buffered latch inputs took
+2,225 iterations per clock and chgtol 1e-15 1,674, against 1,308 for the
+deck as it was. None of them is kept.
+
+## 4. What changed and what is open
+
+- The DC, start-up and speed decks give the operating point a starting
+  state (.nodeset on the decision, both latches, the integrator outputs and
+  testctl's bit path). The first direct iteration still fails, but it no
+  longer leaves NaN, and gmin stepping (tt, ff_hot) or the transient
+  operating point (ss_cold) then converges.
+- The bootstrapped switch's isolated p-well was first entered as the kit's
+  isolbox. With it the dc_zero deck stopped with the trouble named at the
+  inner node of its dpwdnw diode (62.5 us at tt, 33.4 us at ff_hot), the same
+  stall that the quantiser's well diode once caused. The well is now held as
+  its junction capacitance, 25 fF.
+- With both changes a dc_pos run at tt still stopped at 43.2 us, so the DC,
+  test-mode and start-up rows stand open in the pending list with this
+  mechanism. A fix needs either voltage limiting in the kit's compiled MOS
+  model or a retry in ngspice that starts from the last accepted solution.
+  Neither can be changed by this project.
