@@ -9,7 +9,7 @@ OTA loop gains under the integrator loads
 .include ../ip/bootsw.spice
 .include ../ip/wires.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000 itl2=200
 
 * ------------------------------------------------------------------------------
 * Integrator loads

@@ -7,7 +7,7 @@ OTA 1 input offset in the integrator feedback
 .include ../ip/bias.spice
 .include ../ip/wires.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000 itl2=200
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

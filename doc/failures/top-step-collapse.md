@@ -48,18 +48,22 @@ time of the stop, or "ran" for a run that reached its end.
 
 | Setting | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gear, as the decks were | ran past 9 us (no logic: 9.0 us) | operating point NaN | 56.7 us |
-| method=trap | 20.4 us | 49.6 us | |
-| gear, TMAX 1 ns | | 22.3 us | 7.9 us |
-| gear, TMAX 0.5 ns | | 21.5 us | 60.6 us |
+| gear, as the decks were | 9.0 us (no logic) | operating point NaN | 56.7 us |
+| method=trap | 20.4 us | 49.6 us | not run to its end |
+| gear, TMAX 1 ns | not run to its end | 22.3 us | 7.9 us |
+| gear, TMAX 0.5 ns | not run to its end | 21.5 us | 60.6 us |
 | gear, TMAX 1 ns, chgtol 1e-15 | 37.3 us | 10.6 us | 39.5 us |
 | gear, chgtol 1e-16 | 1.37 us | operating point NaN | 11.0 us |
-| buffered latch inputs, gear | | 4.33 us | 15.3 us |
+| buffered latch inputs, gear | not run to its end | 4.33 us | 15.3 us |
 | buffered latch inputs, TMAX 0.5 ns | | 23.9 us | 12.1 us |
-| buffered latch inputs, chgtol 1e-16 | | | 148.9 us |
-| buffered latch inputs, chgtol 1e-17 | | 8.4 us | |
+| buffered latch inputs, chgtol 1e-16 | 76.2 us | ran | 148.9 us |
+| buffered latch inputs, chgtol 1e-17 | | 8.4 us | 363.1 us |
 
-Every setting in Table 1 cost Newton iterations without removing the stop.
+"Not run to its end" marks a run ended by hand to free the machine before
+it stopped or finished. The one run that reached 1,024 clocks had a stop at
+every other corner, so no setting was taken.
+
+Every setting in the table above cost Newton iterations without removing the stop.
 On the 20-clock deck at tt, chgtol 1e-16 with buffered latch inputs took
 2,225 iterations per clock and chgtol 1e-15 1,674, against 1,308 for the
 deck as it was. None of them is kept.
