@@ -15,3 +15,5 @@ The drawn parasitics were not the cause. The same extracted netlist without any 
 ## 3 Fix
 
 Each latch half is now W = 3 um, L = 3 um, so each side is 6 um wide, and the schematic lists the four halves as drawn (and the speed-up pair's four halves). The stronger pair holds the plateau lower and keeps the input devices in saturation. On the schematic at ss_cold and a 0.2 V common mode a 2 mV decision now takes 40 ns instead of 52 ns and a zero-input decision 55 ns instead of 87 ns; on the extracted layout the zero-input decision takes 60 ns. The larger gate area also lowers the latch's share of the offset.
+
+The next `signoff run signoff/quantiser.toml -j 2` passed. The slowest 1 mV decision on the extracted layout, always at a 0.2 V common mode, is 51.2 ns at tt, 46.0 ns at ss_cold and 82.8 ns at ff_hot, against 76.4 ns at ff_hot before the change, because the larger gates load the outputs where the latch is already strong.
