@@ -12,13 +12,18 @@ import numpy as np
 from . import density, settle, testcode, waveform
 
 
-def high_level(given):
+def given_or_environment(given, option, variable, what):
+    """A command-line value, else the one that signoff sets in the environment."""
     if given is not None:
         return given
-    value = os.environ.get("SIGNOFF_VDDD")
+    value = os.environ.get(variable)
     if value is None:
-        raise waveform.WaveformError("no logic level: set --high or SIGNOFF_VDDD")
+        raise waveform.WaveformError(f"no {what}: set {option} or {variable}")
     return float(value)
+
+
+def high_level(given):
+    return given_or_environment(given, "--high", "SIGNOFF_VDDD", "logic level")
 
 
 def table_path(folder, name):
@@ -33,12 +38,7 @@ def table_path(folder, name):
 # -----------------------------------------------------------------------------
 
 def full_scale(given):
-    if given is not None:
-        return given
-    value = os.environ.get("SIGNOFF_FS")
-    if value is None:
-        raise waveform.WaveformError("no DC input: set --full-scale or SIGNOFF_FS")
-    return float(value)
+    return given_or_environment(given, "--full-scale", "SIGNOFF_FS", "DC input")
 
 
 def ones(arguments):
