@@ -39,7 +39,11 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 ## 2 Results
 
-Table 1 gives the figures with the run that made each. Figures of the
+Table 1 gives the figures with the run that made each. The quantiser's
+offset, sign, forward-bias and well-current figures come from `make test` on
+commit 7eb37f9 in a fresh clone, which ended SIGNOFF OPEN on
+`signoff/ampwell.toml` and SIGNOFF PASS on `signoff/quantiser.toml`, in
+2734 s. Figures of the
 quantiser come from its extracted layout (`signoff run
 signoff/quantiser.toml`), and all others from the schematic. Figures marked
 "earlier run" come from the sign-off run of commit da4585d, before the
@@ -58,6 +62,10 @@ CORNER=...`.
 | Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (earlier run) | 0.35 us (earlier run) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns | | | 82.8 ns, worst of all three corners | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
+| Quantiser offset sigma, 30 samples, extracted | at most 40 mV | | | 6.05 mV, worst of all three corners | `make qoffset` |
+| Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
+| Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
+| Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
 | OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV (earlier run) | 0.64 mV (earlier run) | 0.66 mV (earlier run) | `make ota_offset` |
 | OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | | 63.4 and 67.7 deg | | `make ota_loop CORNER=ss_cold` |
 | Input-pair tail and pair VSD, worse OTA | at least 150 mV | | 289 and 229 mV | | `make ota_loop CORNER=ss_cold` |
