@@ -60,9 +60,9 @@ CORNER=...`.
 | Test-mode code against the bits it counted | 0 LSB | stops (pending) | | | `make testmode` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stops (pending) | | | `make testmode` |
 | Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (earlier run) | 0.35 us (earlier run) | `make startup` |
-| 1 mV resolved, slowest over common mode, extracted | at most 150 ns | | | 82.8 ns, worst of all three corners | `signoff run signoff/quantiser.toml` |
+| 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
-| Quantiser offset sigma, 30 samples, extracted | at most 40 mV | | | 6.05 mV, worst of all three corners | `make qoffset` |
+| Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV | 5.61 mV | 6.05 mV | `make qoffset` |
 | Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
