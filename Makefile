@@ -63,9 +63,10 @@ sweep: rtl layout
 
 # 4096 clocks at zero input, one run folder per corner, all three at once
 long: rtl layout
-	@for corner in tt ss_cold ff_hot; do \
+	@pids=""; for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) long --corner $$corner -j 1 --out build/long/$$corner & \
-	done; wait
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
