@@ -6,7 +6,7 @@ The first cut had plain NMOS current-source loads (16 um / 3 um) and a 20 um / 0
 
 The cause is the output conductance of the sg13_lv NMOS devices at the low VDS that a 0.85 V rail leaves. Their Early voltage stays between 1.5 V and 3.7 V even at 8 um length, so both stages were limited by their NMOS devices and not by the PMOS devices.
 
-The fix was a small cross-coupled NMOS pair on the first-stage outputs, carrying about 1.5% of the load current, together with 1 um input and driver lengths and 2 um PMOS mirrors. The gain of OTA 1 over its swing became 71.8 dB at tt, 64.9 dB at ss_cold and 62.0 dB at ff_hot in the ota_loop bench. OTA 2 runs at 3/5 of the current and reaches 58.1 dB at ff_hot, which is below the 60 dB target.
+The fix was a small cross-coupled NMOS pair on the first-stage outputs, carrying about 1.5% of the load current, together with 1 um input and driver lengths and 2 um PMOS mirrors. The gain of OTA 1 over its swing became 71.8 dB at tt, 64.9 dB at ss_cold and 62.0 dB at ff_hot in the ota_loop bench. OTA 2 runs at 3/5 of the current and reached 58.1 dB at ff_hot, which is below the 60 dB target. Section 7 gives the cause and the redesign that meets it.
 
 A trial with the second-stage driver narrowed to 16 um raised the cross-coupled share by half. The DC gain sweep then failed to evaluate at every corner and the output common mode moved 26 mV to 32 mV off VCM, so the trial was dropped and the ratio is now noted beside the devices.
 
@@ -14,7 +14,7 @@ A trial with the second-stage driver narrowed to 16 um raised the cross-coupled 
 
 With the body-driven CMFB pair at 8 um / 2 um, the output common mode sat 42 mV below VCM at tt. The pair device whose well is the sensed level had only 0.12 V across it, so it was close to triode and needed a lower well for the same current. A narrower pair (2 um / 4 um) raised its source but cut its body transconductance to 1.3 µS per µA of drain current, so the few percent of ratio error between the loads and their diode gave errors of -58 mV at ss_cold and -81 mV at ff_hot.
 
-The fix was a wide pair (12 um / 2 um) in weak inversion, a 24 um second-stage driver that lifts the first-stage outputs closer to the diode voltage, and a diode width of 3.9 um, trimmed from the nominal 4 um. The ota_loop bench gives errors between -9.6 mV and +12.6 mV at the three corners. Across 30 mismatch samples the common-mode error still has a sigma near 14 mV (ota_offset bench), because the ratio error is multiplied by the inverse of that body transconductance.
+The fix was a wide pair (12 um / 2 um) in weak inversion, a 24 um second-stage driver that lifts the first-stage outputs closer to the diode voltage, and a diode width of 3.9 um, trimmed from the nominal 4 um. The ota_loop bench gives errors between -9.6 mV and +12.6 mV at the three corners. Across 30 mismatch samples the common-mode error still has a sigma near 14 mV (ota_offset bench), because the ratio error is multiplied by the inverse of that body transconductance. It spread from -39 mV to +30 mV against the VCM ± 30 mV target, and section 8 gives the redesign that meets it.
 
 ## 3 Common-Mode Return Ratio Starting at 180 deg
 
@@ -30,4 +30,52 @@ The loop copies had no DC differential feedback, and Newton iteration from zero 
 
 ## 5 Well Junctions
 
-The kit's ddnwpsub diode, which models an n-well to substrate junction, is rejected by signoff as a device of a cell. The three wells that carry signals (the input pair's common source and the two CMFB wells) are therefore estimated with the kit's parasitic capacitor at the capacitance that ddnwpsub gives for the drawn well size at about 0.5 V (59 fF and 25 fF). Their leakage, about 2 pA, is not modelled.
+The kit's ddnwpsub diode, which models an n-well to substrate junction, is rejected by signoff as a device of a cell. The three wells that carry signals (the input pair's common source and the two CMFB wells) are therefore estimated with the kit's parasitic capacitor at the capacitance that ddnwpsub gives for the drawn well size at about 0.5 V (59 fF and 25 fF). Their leakage, about 2 pA, is not modelled. The CMFB pair of section 8 has two 12 um fingers, so each of its wells is about 14 um by 8.4 um, for which ddnwpsub gives 28.7 fF at 0.45 V (a plain ngspice AC run of the diode at tt), and the estimate is now 29 fF.
+
+## 6 Switch Loads in the Loop Bench
+
+The ota_loop bench loaded each OTA with reference switches of 4 um (PMOS) and 2 um (NMOS), while the dacsw block uses 6 um and 3 um with three fingers, and it drew the integrator 2 sampling switch at 4 um where bootsw has 8 um. The bench now instantiates the dacsw block itself with D = 1 and its drivers held at the phase, and every open bootstrapped switch that the integrators hold (input, test and integrator 2 sampling) as the bootsw block with its clock low. A closed bootstrapped switch is still its main NMOS with the gate held at the input plus VDD, because a charged bootstrap capacitor has no DC operating point.
+
+With the driver gates in the deck, the operating point failed at ss_cold and ff_hot with every node at NaN, and later variants failed it at random corners. A .nodeset at the logic level of each driver node and a Newton limit of 1000 iterations for the operating point (itl1) and 200 for the gain sweep (itl2) made it converge at every corner and for every variant below. With the first-cut OTA, the real switches moved OTA 1's phase margin from 77.5 deg to 75.3 deg at tt and from 66.8 deg to 65.4 deg at ff_hot, and its unity-gain frequency at ss_cold from 20.8 MHz to 19.2 MHz (`signoff sim signoff/ampwell.toml ota_loop --corner C`, schematic).
+
+## 7 OTA 2 Gain at ff_hot
+
+At ff_hot the first-stage outputs of OTA 2 sit at 0.163 V, the VGS of the second-stage driver, so the loads work at a VDS just under their 0.166 V saturation voltage. Their output conductance was five times that of the input pair, and the 1 um driver had an intrinsic gain of only 29. The two 210 kohm sense resistors added 4.8 uS to each output against 8.6 uS of the output devices. The stage gains were 34 dB and 25 dB.
+
+With the wider loads of section 8 (attempt 1), lengthening the driver to 2 um with the cross-coupled pair at the same width-to-length ratio raised the gain to 64.6 dB at ff_hot. The first-stage outputs rose, the loads left the edge of saturation, and the cross-coupled pair, whose threshold is lower at 2 um, then cancelled 120% to 135% of the first-stage conductance. The return ratio of the phase-1 copy started at 143 deg and rose with frequency, the sign of a right-half-plane pole, so the first stage would latch without the loop around it. These figures come from the ota_loop deck rerun in ngspice with that variant, from the schematic. The cross-coupled pair is therefore sized by its cancellation, its gm over the sum of the first-stage output conductances at the operating point, and is held at 73% or less at every corner. The design cancels 60% to 73%.
+
+Above about 20 MHz the open-loop gain levels off near gm1 RZ instead of falling. With a nulling resistor of 6.3 kohm, and of 5.7 kohm once the driver was 1.5 um long, this floor is above one at ss_cold, where gm1 is largest, and the bench's unity-gain measure finds no crossing, so the resistor is 5.2 kohm.
+
+## 8 Output Common Mode under Mismatch
+
+Every ratio error between the load current and the current that the CMFB diode needs is corrected by unbalancing the body-driven pair, so the output common mode moves by the ratio error divided by the pair's body transconductance per unit current, which is only about 2.8 /V because the body factor is near 0.19. The error therefore depends on the ratio devices' VT mismatch times their gm/ID and on the share of the pair's current that the diode does not take, not on the loop gain. With mismatch kept on one group of devices at a time, the first-cut OTA at tt gave these sigmas of the output common mode over 30 samples: diode XMC3 8.6 mV, CMFB tail 3.6 mV, CMFB pair 3.4 mV, loads 3.3 mV, main tail 2.3 mV and cross-coupled pair 1.5 mV.
+
+A wider diode alone cannot help, because it must run at the loads' current density. A diode at 8 um length against 4 um loads held the spread to 8 mV sigma but moved the mean by -100 mV to -163 mV over the corners, so the diode keeps the loads' length. The CMFB crossover rises with the same pair transconductance that sets the accuracy, and its second pole is the ncm node, whose capacitance is mostly the loads' gates, so every gain in accuracy has to be paid for with a higher ncm pole to keep 45 deg.
+
+Table 1 gives the three recorded attempts, each run with `signoff sim signoff/ampwell.toml ota_loop --corner C` and `signoff sim signoff/ampwell.toml ota_offset --corner C --samples 30` at tt, ss_cold and ff_hot, from the schematic. Common-mode figures are the worst |ocm_err_mv| of the 30 fixed seeds. The same ota_offset decks were also rerun in ngspice with seeds 1 to 100 at each corner.
+
+| Attempt | Change | Worst output common mode, 30 seeds (tt, ss_cold, ff_hot) | Seeds 1 to 100 | OTA 2 gain, worst corner | OTA 1 phase margin, worst corner | CM phase margin, worst |
+|---|---|---|---|---|---|---|
+| 1 | loads 32 um and diode 8.06 um at the same current (twice the area) | 20.1, 20.9, 18.4 mV | sigma 10.7 mV, worst 46.3 mV | 61.3 dB at ff_hot | 65.2 deg at ff_hot | 57.2 deg |
+| 2 | as 1, with the diode at half a load (5 uA), the CMFB tail at 2 units, a 24 um CMFB pair, each second-stage load at 3.5 units, driver 32 um by 2 um, cross-coupled pair 0.7 um by 2 um, nulling resistor 5.7 kohm, sense resistors 310 kohm with 55 fF bypass capacitors | 28.3, 28.6, 27.4 mV | not run | 58.7 dB at ff_hot | 55.9 deg at ff_hot | 58.0 deg |
+| 3 | as 2, with the driver at 1.5 um length, cross-coupled pair 0.65 um by 1.5 um, nulling resistor 5.2 kohm, sense resistors 410 kohm with 97 fF bypass capacitors | 23.0, 22.1, 24.6 mV | sigma 8.2 mV to 8.6 mV, worst 24.6 mV | 61.7 dB at ff_hot | 59.6 deg at ff_hot | 57.4 deg |
+
+Attempt 1 met both targets on the fixed seeds, but seeds 1 to 100 showed a 46 mV sample, so it was not kept. Attempt 2 doubled the diode area and raised the ncm pole, but took current from the second stage, which cost OTA 2 its gain and OTA 1 most of its phase margin. Attempt 3 is the design. It draws the same current as the first cut (65.4 uA for OTA 1 and 39.6 uA for OTA 2 at tt, from the operating point of ota_loop, without the reference legs that the bias block carries).
+
+Table 2 gives attempt 3 at every corner from the same runs.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA 1 DC gain over its swing (gain1_db) | 67.0 dB | 64.8 dB | 64.0 dB |
+| OTA 2 DC gain over its swing (gain2_db) | 67.8 dB | 66.8 dB | 61.7 dB |
+| OTA 1 phase margin, worse phase (pm1_deg) | 70.7 deg | 81.5 deg | 59.6 deg |
+| OTA 2 phase margin, worse phase (pm2_deg) | 78.0 deg | 82.2 deg | 72.9 deg |
+| OTA 1 common-mode phase margin (cm1_pm_deg) | 58.6 deg | 59.0 deg | 57.4 deg |
+| OTA 2 common-mode phase margin (cm2_pm_deg) | 63.1 deg | 63.2 deg | 62.6 deg |
+| Input-pair tail VSD, worse OTA (tail_vsd_mv) | 404 mV | 294 mV | 578 mV |
+| Input-pair VSD, worse OTA (pair_vsd_mv) | 228 mV | 232 mV | 218 mV |
+| OTA 1 unity-gain frequency, phase-2 load (ugf_mhz) | 15.9 MHz | 19.8 MHz | 14.8 MHz |
+| OTA 1 offset sigma, 30 seeds (offset_mv) | 0.59 mV | 0.59 mV | 0.59 mV |
+| OTA 1 output common mode, worst of 30 seeds (ocm_abs_mv) | 23.0 mV | 22.1 mV | 24.6 mV |
+
+The startup bench (`signoff sim signoff/ampwell.toml startup --corner C`) settles in 1.52 us at tt and 2.69 us at ss_cold with this OTA.
