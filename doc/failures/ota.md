@@ -78,4 +78,4 @@ Table 2 gives attempt 3 at every corner from the same runs.
 | OTA 1 offset sigma, 30 seeds (offset_mv) | 0.59 mV | 0.59 mV | 0.59 mV |
 | OTA 1 output common mode, worst of 30 seeds (ocm_abs_mv) | 23.0 mV | 22.1 mV | 24.6 mV |
 
-The startup bench (`signoff sim signoff/ampwell.toml startup --corner C`) settles in 1.52 us at tt and 2.69 us at ss_cold with this OTA.
+With this OTA the startup bench (`signoff sim signoff/ampwell.toml startup --corner C`) settles in 1.52 us at tt, 2.69 us at ss_cold and 0.35 us at ff_hot. The dc_zero deck at tt stops with "Timestep too small" at 12.3 us, and the same deck with the first-cut OTA stops at 10.7 us (the modulator transient stop note), so that stop is not the OTA's. The slew rate is not printed by either bench.
