@@ -69,8 +69,8 @@ XDAC  vdd vss vss vrefp vrefn lpp lpn vdd vss  dacsw
 XSTP  vcm lpp vss vdd vdd vss  bootsw
 XSTN  vcm lpn vss vdd vdd vss  bootsw
 * integrator 2 sampling: bootstrapped switch, Cs2, right plate to VCMI
-XS2P  lp  g2p s2p  vss  sg13_lv_nmos w=8u l=0.13u ng=4
-XS2N  ln  g2n s2n  vss  sg13_lv_nmos w=8u l=0.13u ng=4
+XS2P  lp  g2p s2p  lp   sg13_lv_nmos w=8u l=0.13u ng=4
+XS2N  ln  g2n s2n  ln   sg13_lv_nmos w=8u l=0.13u ng=4
 EG2P  g2p lp  vdd vss 1
 EG2N  g2n ln  vdd vss 1
 XC2P  r2p s2p  cap_cmim w=12.86u l=12.86u
