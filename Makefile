@@ -8,6 +8,7 @@ CORNER  ?= tt
 CONFIG  := signoff/ampwell.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+
 TOP_BENCHES   := dc_neg dc_zero dc_pos testmode startup
 BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
 SAMPLED       := qoffset ota_offset
@@ -15,7 +16,7 @@ SAMPLED       := qoffset ota_offset
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
-.PHONY: all rtl demo test pytest signoff speed sweep long pending clean \
+.PHONY: all rtl demo test pytest signoff topcheck speed sweep long pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
 all: rtl layout
@@ -46,8 +47,11 @@ $(BLOCK_BENCHES): layout
 $(SAMPLED): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 30
 
-demo: rtl
+# The figures are printed again from the joined segments, because signoff
+# gives none for a run that continued from a checkpoint.
+demo: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt
+	$(PYTHON) -m ampwell.post --folder build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt ones --full-scale 0.5 --power
 
 # Each speed deck is rerun alone by ampwell.speed, one at a time, so that its
 # CPU time is not shared with another simulation.
@@ -58,21 +62,32 @@ speed: rtl
 	    $(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.$$deck/spec/$$deck/tt --clocks 20 || exit 1; \
 	done
 
+# Each run's ones error is printed again from its joined segments, because
+# signoff gives none for a run that continued from a checkpoint; a run that
+# did not reach its end is listed, and fails the target.
 sweep: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at fs=$(SWEEP)
+	@status=0; for folder in build/signoff/ampwell.sim.sweep/spec/sweep/tt_fs_*; do \
+	    fs=$${folder##*_fs_}; echo "fs = $$fs:"; \
+	    $(PYTHON) -m ampwell.post --folder $$folder ones --full-scale $$fs || status=1; \
+	done; exit $$status
 
 # 4096 clocks at zero input, one run folder per corner, all three at once
 long: rtl layout
 	@pids=""; for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) long --corner $$corner -j 1 --out build/long/$$corner & \
 	    pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss_cold ff_hot; do \
+	    echo "$$corner:"; grep -h "^restarts = " build/long/$$corner/spec/long/$$corner/run.log || true; \
+	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner reach --end 1600e-6 || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: rtl layout pytest signoff
+test: rtl layout pytest signoff topcheck
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -83,6 +98,12 @@ signoff: rtl layout
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# The own check that stands in where signoff voids a top-level run that
+# continued from a checkpoint (the "tool:" rows of signoff/pending). It reads
+# the run folders of the last signoff run and simulates nothing.
+topcheck:
+	$(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs build/signoff/ampwell
 
 pending:
 	@cat signoff/pending

@@ -41,14 +41,44 @@ def full_scale(given):
     return given_or_environment(given, "--full-scale", "SIGNOFF_FS", "DC input")
 
 
+SOURCES = ("vdd", "vddd", "vcm", "vrefp", "vrefn", "inp", "inn", "clk", "test")
+POWER_FROM, POWER_TO = 32 * waveform.PERIOD, 288 * waveform.PERIOD
+
+
+def run_table(folder, name):
+    """The run's table: joined from its segments where the deck wrote them."""
+    listing = table_path(folder, "segments.txt")
+    if listing.exists():
+        return waveform.read_segments(listing.parent)
+    return waveform.read_table(table_path(folder, name))
+
+
+def supplied_power(table, start=POWER_FROM, end=POWER_TO):
+    """Power delivered by every source, averaged over start to end (whole cycles)."""
+    time = waveform.column(table, "time")
+    if time[0] > start or time[-1] < end:
+        raise waveform.WaveformError(f"the run covers {time[0]:.4g} s to {time[-1]:.4g} s, not {start:.4g} s to {end:.4g} s")
+    power = np.zeros_like(time)
+    for name in SOURCES:
+        level = waveform.column(table, f"v({name}_s)" if name not in ("vdd", "vddd") else f"v({name})")
+        current = waveform.column(table, f"i(v{name})")
+        power -= level * current
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(grid, time, power)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (end - start))
+
+
 def ones(arguments):
-    table = waveform.read_table(table_path(arguments.folder, arguments.table))
+    table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
     at = waveform.after_rising_edges(density.SETTLE + density.WINDOW)
     bits = waveform.logic(time, waveform.column(table, "v(dout)"), at, high_level(arguments.high))
     value = density.ones_density(bits)
     print(f"ones_density = {value:.6f}")
     print(f"ones_error = {abs(value - density.ideal_density(full_scale(arguments.full_scale))):.6f}")
+    if arguments.power:
+        print(f"power_uw = {supplied_power(table) * 1e6:.3f}")
 
 
 # -----------------------------------------------------------------------------
@@ -76,17 +106,39 @@ def testmode(arguments):
 # Start-up
 # -----------------------------------------------------------------------------
 
+def common_modes(table):
+    """Both integrators' output common modes against VCM, from the node voltages."""
+    vcm = waveform.column(table, "v(vcm)")
+    return {
+        "cm1": (waveform.column(table, "v(xdut.x1p)") + waveform.column(table, "v(xdut.x1n)")) / 2 - vcm,
+        "cm2": (waveform.column(table, "v(xdut.x2p)") + waveform.column(table, "v(xdut.x2n)")) / 2 - vcm,
+    }
+
+
 def startup(arguments):
-    table = waveform.read_table(table_path(arguments.folder, arguments.table))
+    table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
+    modes = common_modes(table)
     count = int(time[-1] / waveform.PERIOD - arguments.phase)
     at = waveform.after_rising_edges(count, offset=arguments.phase)
-    worst = np.max([np.abs(waveform.levels(time, waveform.column(table, name), at)) for name in arguments.columns], axis=0)
+    worst = np.max([np.abs(waveform.levels(time, modes[name], at)) for name in ("cm1", "cm2")], axis=0)
     value, settled = settle.settle_time(at, worst, arguments.band, arguments.ramp)
     if not settled:
         print(f"note: still outside +/-{arguments.band * 1e3:.0f} mV at the end of the run", file=sys.stderr)
     print(f"settle_us = {value * 1e6:.3f}")
     print(f"final_cm_mv = {worst[-1] * 1e3:.2f}")
+
+
+# -----------------------------------------------------------------------------
+# Long runs
+# -----------------------------------------------------------------------------
+
+def reach(arguments):
+    table = run_table(arguments.folder, arguments.table)
+    time = waveform.column(table, "time")
+    if time[-1] < arguments.end:
+        raise waveform.WaveformError(f"the run stopped at {time[-1]:.6g} s, before {arguments.end:.6g} s")
+    print(f"clocks = {int(time[-1] / waveform.PERIOD)}")
 
 
 def main(argv=None):
@@ -97,6 +149,7 @@ def main(argv=None):
     one = commands.add_parser("ones", help="ones density error of a DC run")
     one.add_argument("--full-scale", type=float, help="DC input in units of full scale (default: $SIGNOFF_FS)")
     one.add_argument("--table", default="bits.txt")
+    one.add_argument("--power", action="store_true", help="also the power from every source over the 256 weighted clocks")
     one.set_defaults(run=ones)
     test = commands.add_parser("testmode", help="shifted-out code against the counted bits")
     test.add_argument("--table", default="test.txt")
@@ -104,11 +157,14 @@ def main(argv=None):
     test.set_defaults(run=testmode)
     start = commands.add_parser("startup", help="settling of the output common modes after the supply ramp")
     start.add_argument("--table", default="cm.txt")
-    start.add_argument("--columns", nargs="+", default=["cm1", "cm2"])
     start.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp in seconds")
     start.add_argument("--band", type=float, default=0.03, help="allowed common-mode error in volts")
     start.add_argument("--phase", type=float, default=0.45, help="sample point after each rising edge, in periods")
     start.set_defaults(run=startup)
+    far = commands.add_parser("reach", help="clocks reached by a long run that must reach its end")
+    far.add_argument("--table", default="bits.txt")
+    far.add_argument("--end", type=float, required=True, help="end of the run in seconds")
+    far.set_defaults(run=reach)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -2,6 +2,8 @@
 # waveform.py   Reading ngspice wrdata tables and sampling them
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 
 PERIOD = 390.625e-9
@@ -15,15 +17,15 @@ class WaveformError(ValueError):
 # wrdata tables
 # -----------------------------------------------------------------------------
 
-def read_table(path):
+def read_table(path, minimum_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: no data rows")
+    if len(lines) < 1 + minimum_rows:
+        raise WaveformError(f"{path}: fewer than {minimum_rows} data rows")
     names = lines[0]
     if names[0] != "time":
         raise WaveformError(f"{path}: the first column is {names[0]!r}, not time")
@@ -39,6 +41,40 @@ def read_table(path):
     if np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_segments(folder, stem="seg", listing="segments.txt"):
+    """The tables of a run written in segments (bench/segments.spice), joined on one time axis.
+
+    Segment k starts at t0[k] of the whole run and its table has local time.
+    Each segment's rows are kept up to the start of the next one, which
+    continued from a checkpoint before the point where segment k stopped.
+    A restarted segment's row at its own time 0 is left out.
+    """
+    from . import restart
+    try:
+        segments = restart.read_segments(Path(folder) / listing)
+    except restart.RestartError as error:
+        raise WaveformError(str(error)) from error
+    starts = [t0 for _, t0 in segments] + [np.inf]
+    joined, names = None, None
+    for (index, t0), end in zip(segments, starts[1:]):
+        table = read_table(Path(folder) / f"{stem}{index}", minimum_rows=1)
+        if names is None:
+            names = list(table)
+        elif list(table) != names:
+            raise WaveformError(f"{stem}{index} has columns {', '.join(table)}, not {', '.join(names)}")
+        time = table["time"] + t0
+        keep = time < end
+        # A restarted segment's first row is its operating point, where the
+        # .ic lines hold every node and the sources carry no current.
+        if index > 0:
+            keep &= table["time"] > 0
+        part = {name: (time if name == "time" else table[name])[keep] for name in names}
+        joined = part if joined is None else {name: np.concatenate([joined[name], part[name]]) for name in names}
+    if np.any(np.diff(joined["time"]) <= 0):
+        raise WaveformError(f"{folder}: the joined segments do not run forwards in time")
+    return joined
 
 
 def column(table, name):

@@ -8,22 +8,12 @@
 
 .options method=gear
 
+* ampwell.post joins the segments and prints the clocks reached.
 .control
-save v(dout)
-tran 10n 1600.25u
-rusage all
-
-* a run that stops early prints no clock count
-let last = length(time) - 1
-if time[last] < 1600u
-  echo "error: the transient stopped early at $&time[$&last] s"
-else
-  let clocks = floor(time[last]/390.625n)
-  print clocks
-end
-set wr_singlescale
-set wr_vecnames
-wrdata bits.txt v(dout)
+let tstop = 1600.25u
+set keep = ( v(dout) )
 .endc
+
+.include segments.spice
 
 .end

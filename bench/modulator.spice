@@ -5,6 +5,11 @@
 .param period=390.625n
 .param half={period/2}
 
+* Time at which the deck starts. A run continued from a checkpoint
+* (ampwell.restart) sets it, and every timed source below is shifted by it;
+* a pulse with a negative delay starts inside its cycle.
+.param t0=0
+
 XDUT inp inn vcm vrefp vrefn ibias clk test bit vdd vddd 0   ampwell
 
 * ------------------------------------------------------------------------------
@@ -41,11 +46,11 @@ RINN   inn_s   inn    1k
 * Clock, test and reset through 50 ohm, 1 ns edges, CLK high at zero
 * ------------------------------------------------------------------------------
 
-VCLK   clk_s   0  pulse({vddd} 0 {half} 1n 1n {half - 1n} {period})
+VCLK   clk_s   0  pulse({vddd} 0 {half - t0} 1n 1n {half - 1n} {period})
 RCLK   clk_s   clk    50
 VTEST  test_s  0  {testlevel*vddd}
 RTEST  test_s  test   50
-VRSTN  rst_n   0  pwl(0 0 {1.25*period} 0 {1.25*period + 1n} {vddd})
+VRSTN  rst_n   0  pulse(0 {vddd} {1.25*period - t0} 1n 1n 1 2)
 
 * ------------------------------------------------------------------------------
 * Starting state

@@ -181,14 +181,25 @@ while $k < 6
   end
   if y*want > 0
     meas tran t0 when v(rst)=$&vmid fall=1 from=$&tfrom to=$&tend
+    * the winning output must reach mid-rail within the phase
     if want > 0
-      meas tran t1 when v(outp)=$&vmid rise=1 from=$&t0 to=$&tend
+      meas tran top max v(outp) from=$&t0 to=$&tend
     else
-      meas tran t1 when v(outn)=$&vmid rise=1 from=$&t0 to=$&tend
+      meas tran top max v(outn) from=$&t0 to=$&tend
     end
-    let delay = t1 - t0
-    if delay > worst
-      let worst = delay
+    if top < vmid
+      let wrong = wrong + 1
+      echo "no decision within the phase at 1 mV, decision $k"
+    else
+      if want > 0
+        meas tran t1 when v(outp)=$&vmid rise=1 from=$&t0 to=$&tend
+      else
+        meas tran t1 when v(outn)=$&vmid rise=1 from=$&t0 to=$&tend
+      end
+      let delay = t1 - t0
+      if delay > worst
+        let worst = delay
+      end
     end
   else
     let wrong = wrong + 1
@@ -197,6 +208,7 @@ while $k < 6
   let k = $k + 1
   set k = "$&k"
 end
+* A wrong or missing decision gives 10 us, far past any limit, not a blank.
 if wrong > 0
   let resolve_ns = 1e4
 else

@@ -37,14 +37,17 @@ def test_bad_inputs_fail(at, errors, band):
         settle.settle_time(at, errors, band, 0)
 
 
-def test_startup_figure_takes_the_worse_column(tmp_path, capsys):
+def test_startup_figure_takes_the_worse_integrator(tmp_path, capsys):
     period = 390.625e-9
     time = np.arange(0, 80 * period, period / 20)
     quick = 0.2 * np.exp(-time / 1e-6)
     slow = -0.2 * np.exp(-time / 4e-6)
-    rows = "\n".join(f"{t:.9e} {a:.6e} {b:.6e}" for t, a, b in zip(time, quick, slow))
-    for order in (("cm1", "cm2"), ("cm2", "cm1")):
-        (tmp_path / "cm.txt").write_text(f"time {order[0]} {order[1]}\n{rows}\n")
+    vcm = 0.45
+    header = "time v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)"
+    for first, second in ((quick, slow), (slow, quick)):
+        rows = "\n".join(f"{t:.9e} {vcm:.6e} {vcm + a + 0.01:.6e} {vcm + a - 0.01:.6e} {vcm + b + 0.02:.6e} {vcm + b - 0.02:.6e}"
+                         for t, a, b in zip(time, first, second))
+        (tmp_path / "cm.txt").write_text(f"{header}\n{rows}\n")
         assert post.main(["--folder", str(tmp_path), "startup"]) == 0
         value = float(capsys.readouterr().out.split("settle_us =")[1].split()[0])
         assert value == pytest.approx(4 * np.log(0.2 / 0.03) - 1, abs=0.4)

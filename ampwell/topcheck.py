@@ -1,0 +1,111 @@
+# =============================================================================
+# topcheck.py   The top-level rows from the runs that signoff voids
+# =============================================================================
+#
+# signoff voids a run whose ngspice log holds "Timestep too small", also when
+# the deck went on from its last checkpoint and reached its end
+# (bench/segments.spice). For the rows of the segmented top-level decks this
+# check reads each of signoff's run folders after `signoff run`, joins the
+# segments with the benches' own post command, and holds the figure to the
+# row's limit. It simulates nothing. A run folder that is missing, a run that
+# did not reach its end or a figure past its limit fails the check.
+
+import argparse
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+BENCHES = ("dc_neg", "dc_zero", "dc_pos", "startup")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"error: cannot read {path}: {error}")
+
+
+def rows_and_posts(config_path):
+    """Rows on the segmented benches, each with its corners, and each bench's post command."""
+    config = load(config_path)
+    specs, corners = [], []
+    for included in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
+        limits = load(Path(config_path).parent.parent / included)
+        specs += limits.get("spec", [])
+        corners += [corner["name"] for corner in limits.get("corner", [])]
+    specs += config.get("spec", [])
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    posts = {bench["name"]: bench.get("post") for bench in config.get("bench", [])}
+    rows = []
+    for spec in specs:
+        bench, _, name = spec["figure"].partition(".")
+        if bench in BENCHES:
+            rows.append((spec["name"], bench, name, spec.get("max"), spec.get("min"), spec.get("corners", corners)))
+    if not rows:
+        raise SystemExit(f"error: {config_path} has no row on {', '.join(BENCHES)}")
+    return rows, posts
+
+
+def figures(post, folder):
+    """Run a bench's post command on one run folder; its printed figures."""
+    if not post:
+        raise ValueError("the bench has no post command")
+    command = shlex.split(post)
+    if "ampwell.post" not in command:
+        raise ValueError(f"the post command is not ampwell.post: {post}")
+    # --folder is an option of ampwell.post itself, before its subcommand
+    at = command.index("ampwell.post") + 1
+    command[at:at] = ["--folder", str(folder)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ValueError((done.stderr.strip() or done.stdout.strip() or f"exit code {done.returncode}").splitlines()[-1])
+    values = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def restarts(folder):
+    found = re.findall(r"^restarts = (\d+)", (Path(folder) / "run.log").read_text(errors="replace"), re.M)
+    return int(found[-1]) if found else None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ampwell.topcheck")
+    parser.add_argument("--config", default="signoff/ampwell.toml")
+    parser.add_argument("--runs", default="build/signoff/ampwell", help="signoff's output folder of that configuration")
+    arguments = parser.parse_args(argv)
+    rows, posts = rows_and_posts(arguments.config)
+    failures = 0
+    print(f"{'row':<14} {'corner':<8} {'figure':>12} {'limit':>10} {'restarts':>8}  verdict")
+    for name, bench, figure, high, low, corners in rows:
+        for corner in corners:
+            folder = Path(arguments.runs) / "spec" / bench / corner
+            limit = f"<= {high:g}" if high is not None else f">= {low:g}"
+            try:
+                if not (folder / "run.log").is_file():
+                    raise ValueError(f"no run in {folder}")
+                value = figures(posts.get(bench), folder).get(figure)
+                if value is None:
+                    raise ValueError(f"the post printed no {figure}")
+            except (ValueError, OSError) as error:
+                failures += 1
+                print(f"{name:<14} {corner:<8} {'-':>12} {limit:>10} {'-':>8}  FAIL: {error}")
+                continue
+            met = (high is None or value <= high) and (low is None or value >= low)
+            failures += not met
+            count = restarts(folder)
+            print(f"{name:<14} {corner:<8} {value:>12.6g} {limit:>10} {count if count is not None else '-':>8}  {'met' if met else 'MISSED'}")
+    print(f"topcheck: {failures} failed" if failures else "topcheck: every row met")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

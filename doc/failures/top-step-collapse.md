@@ -68,7 +68,80 @@ On the 20-clock deck at tt, chgtol 1e-16 with buffered latch inputs took
 2,225 iterations per clock and chgtol 1e-15 1,674, against 1,308 for the
 deck as it was. None of them is kept.
 
-## 4. What changed and what is open
+## 4. Where the first wild iterate comes from
+
+The 30 us speed deck that stops at 33.2364 us at tt (bench/speed_analog.sp
+lengthened, reproduced exactly on each rerun) was run again with a probe on
+every node: a Verilog-A device of no current, compiled with OpenVAF, that
+prints its node voltage at each evaluation where it leaves -2.5 V to 2.5 V.
+The probes did not move the stop.
+
+- Iterates outside the rails are common and harmless. The probes printed
+  2,619 times, the operating point's Newton iterations reaching -7,294 V,
+  and tens of transient time points before the stop had an iterate past
+  2.5 V and still converged.
+- The fatal attempt was a 6.8 ns step, twice the 3.4 ns step before it,
+  which the truncation error allowed. In it the set-reset latch completes
+  its flip (qb had gone from 0.893 V to 0.792 V over the last two accepted
+  steps, driven by a quantiser output rising at about 10 mV/ns). The first
+  iterate put the latch outputs d and db at -406 V and +318 V, the level
+  shifter's inner nodes at up to 3,795 V, and the next iterate at up to
+  5e6 V.
+- A single kit NMOS, its four terminals held at random voltages of 1 V to
+  1 MV of either sign, failed in 3 of 40 operating points. The one rerun by
+  hand (source 70.7 kV, drain 1.84 kV, gate 29.6 V, bulk -2.7 V) returns
+  NaN currents. The rppd resistor gave finite currents in all 40 cases.
+
+So the MOS model turns a divergent iterate into NaN, and ngspice then
+retries from it. The latch nodes carry less than 1 fC, well under the
+default charge tolerance of 10 fC, which is why the truncation error let the
+step double while the latch began to flip.
+
+## 5. The fix: continue from the last checkpoint
+
+A restart from the last accepted solution, which ngspice does not do by
+itself, is done by the benches:
+
+- bench/segments.spice runs the transient, pausing every 1 us of simulated
+  time to write the accepted solution as .ic lines (wrnodev). After a stop,
+  ampwell.restart writes the same deck with that checkpoint as its initial
+  state and every timed source shifted by the time reached (parameter t0;
+  a pulse with a negative delay starts inside its cycle), and the run goes
+  on. A stop before any new checkpoint is retried with the largest step
+  halved. The run gives up after 50 restarts, a limit by count.
+- A deck with .ic lines cannot pause and go on: ngspice's job runner applies
+  the .ic values again on every resume, and the first step after the resume
+  then fails from the initial state. Seen at tt on dc_pos: every restarted
+  segment stopped at its first resume. After the first stop the run therefore
+  goes on in segments of 2 us, each ended by its own checkpoint and started
+  as a new restart.
+- Nothing in the circuit, its models or any tolerance changes. What a restart
+  costs: one parse of the deck and one operating point with every node held
+  at its checkpoint value (with the first 2 ns, 145 Newton iterations at
+  tt), a first step of
+  backward Euler, and node voltages rounded to 6 digits (1 uV) at the
+  checkpoint.
+- ampwell.waveform.read_segments joins the segments' tables on one time
+  axis, each segment up to the start of the next. A restarted segment's
+  first row, its operating point, is left out: the .ic lines hold every node
+  there, so the sources carry no current (VDD's current read 0 against
+  131 uA in the run that went on).
+- The continuation was checked against the run it replaces. In dc_pos at
+  tt (signoff sim, schematic, this revision's segments) the first segment
+  went on for 123 ns past its checkpoint at 53.0408 us before it stopped,
+  and the restarted segment covers the same 123 ns. Past its operating point
+  the two agree within 16 nA on VDD's current (which spans 243 uA there),
+  within 0.7 nA after the first 0.2 ns, and within 1.1 uV on the bit.
+
+signoff voids every run whose log holds "Timestep too small", also one that
+went on to its end from a checkpoint. The rows of the DC and start-up decks
+therefore stay on the pending list as "tool:" rows, and the own check
+`make topcheck` (ampwell.topcheck) reads signoff's run folders after each
+sign-off run, joins the segments with the benches' own post commands and
+holds each figure to its row's limit. It runs in `make test`.
+
+## 6. What else changed and what is open
+
 
 - The DC, start-up and speed decks give the operating point a starting
   state (.nodeset on the decision, both latches, the integrator outputs and
