@@ -51,7 +51,7 @@ $(SAMPLED): layout
 # gives none for a run that continued from a checkpoint.
 demo: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt
-	$(PYTHON) -m ampwell.post --folder build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt ones --full-scale 0.5 --power
+	$(PYTHON) -m ampwell.post --folder build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt --high 1.2 ones --full-scale 0.5 --power
 
 # Each speed deck is rerun alone by ampwell.speed, one at a time, so that its
 # CPU time is not shared with another simulation.
@@ -62,14 +62,15 @@ speed: rtl
 	    $(PYTHON) -m ampwell.speed build/signoff/ampwell.sim.$$deck/spec/$$deck/tt --clocks 20 || exit 1; \
 	done
 
-# Each run's ones error is printed again from its joined segments, because
-# signoff gives none for a run that continued from a checkpoint; a run that
-# did not reach its end is listed, and fails the target.
+# Each run's ones error is printed again from its joined segments (logic
+# level of tt, 1.2 V), because signoff gives none for a run that continued
+# from a checkpoint; a run that did not reach its end is listed, and fails
+# the target.
 sweep: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at fs=$(SWEEP)
 	@status=0; for folder in build/signoff/ampwell.sim.sweep/spec/sweep/tt_fs_*; do \
 	    fs=$${folder##*_fs_}; echo "fs = $$fs:"; \
-	    $(PYTHON) -m ampwell.post --folder $$folder ones --full-scale $$fs || status=1; \
+	    $(PYTHON) -m ampwell.post --folder $$folder --high 1.2 ones --full-scale $$fs || status=1; \
 	done; exit $$status
 
 # 4096 clocks at zero input, one run folder per corner, all three at once

@@ -11,6 +11,7 @@
 # did not reach its end or a figure past its limit fails the check.
 
 import argparse
+import os
 import re
 import shlex
 import subprocess
@@ -33,13 +34,16 @@ def load(path):
 def rows_and_posts(config_path):
     """Rows on the segmented benches, each with its corners, and each bench's post command."""
     config = load(config_path)
-    specs, corners = [], []
+    specs, corners, levels = [], [], {}
     for included in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
         limits = load(Path(config_path).parent.parent / included)
         specs += limits.get("spec", [])
-        corners += [corner["name"] for corner in limits.get("corner", [])]
+        corners += limits.get("corner", [])
     specs += config.get("spec", [])
-    corners += [corner["name"] for corner in config.get("corner", [])]
+    corners += config.get("corner", [])
+    # the logic level that signoff hands a post command as SIGNOFF_VDDD
+    levels = {corner["name"]: corner.get("params", {}).get("vddd") for corner in corners}
+    corners = [corner["name"] for corner in corners]
     posts = {bench["name"]: bench.get("post") for bench in config.get("bench", [])}
     rows = []
     for spec in specs:
@@ -48,11 +52,11 @@ def rows_and_posts(config_path):
             rows.append((spec["name"], bench, name, spec.get("max"), spec.get("min"), spec.get("corners", corners)))
     if not rows:
         raise SystemExit(f"error: {config_path} has no row on {', '.join(BENCHES)}")
-    return rows, posts
+    return rows, posts, levels
 
 
-def figures(post, folder):
-    """Run a bench's post command on one run folder; its printed figures."""
+def figures(post, folder, level):
+    """Run a bench's post command on one run folder at a logic level; its printed figures."""
     if not post:
         raise ValueError("the bench has no post command")
     command = shlex.split(post)
@@ -61,7 +65,9 @@ def figures(post, folder):
     # --folder is an option of ampwell.post itself, before its subcommand
     at = command.index("ampwell.post") + 1
     command[at:at] = ["--folder", str(folder)]
-    done = subprocess.run(command, capture_output=True, text=True)
+    if level is None:
+        raise ValueError("the corner sets no vddd")
+    done = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDDD=str(level)))
     if done.returncode != 0:
         raise ValueError((done.stderr.strip() or done.stdout.strip() or f"exit code {done.returncode}").splitlines()[-1])
     values = {}
@@ -82,7 +88,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ampwell.toml")
     parser.add_argument("--runs", default="build/signoff/ampwell", help="signoff's output folder of that configuration")
     arguments = parser.parse_args(argv)
-    rows, posts = rows_and_posts(arguments.config)
+    rows, posts, levels = rows_and_posts(arguments.config)
     failures = 0
     print(f"{'row':<14} {'corner':<8} {'figure':>12} {'limit':>10} {'restarts':>8}  verdict")
     for name, bench, figure, high, low, corners in rows:
@@ -92,7 +98,7 @@ def main(argv=None):
             try:
                 if not (folder / "run.log").is_file():
                     raise ValueError(f"no run in {folder}")
-                value = figures(posts.get(bench), folder).get(figure)
+                value = figures(posts.get(bench), folder, levels.get(corner)).get(figure)
                 if value is None:
                     raise ValueError(f"the post printed no {figure}")
             except (ValueError, OSError) as error:
