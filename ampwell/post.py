@@ -86,7 +86,7 @@ def ones(arguments):
 # -----------------------------------------------------------------------------
 
 def testmode(arguments):
-    table = waveform.read_table(table_path(arguments.folder, arguments.table))
+    table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
     high = high_level(arguments.high)
     count = int((time[-1] / waveform.PERIOD) - 0.25)

@@ -12,6 +12,9 @@
 # the checkpoint as its initial state and its sources shifted by the time
 # reached (parameter t0). Nothing in the circuit or the tolerances changes.
 #
+# A deck with testctl in Icarus (d_cosim) cannot be continued: Icarus's run
+# time cannot start a second simulation in the same ngspice process.
+#
 # Commands, run by the deck through ngspice's shell command:
 #   start   begins segments.txt with the first segment at t0 = 0
 #   next    appends the next segment and writes restart.sp
@@ -154,9 +157,11 @@ def next_segment(folder, deck_name, t0):
     if t0 < segments[-1][1]:
         raise RestartError(f"t0 {t0} lies before the start of the last segment, {segments[-1][1]}")
     index = len(segments)
+    deck = (folder / deck_name).read_text()
+    if "d_cosim" in deck:
+        raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
     ic_file = f"checkpoint{index}.ic"
     (folder / ic_file).write_text(format_ic(nodes))
-    deck = (folder / deck_name).read_text()
     (folder / RESTART).write_text(restart_deck(deck, t0, ic_file))
     with open(folder / SEGMENTS, "a") as handle:
         handle.write(f"{index} {t0!r}\n")

@@ -150,18 +150,22 @@ lose margin or leave behaviour undefined.
    * - R5
      - Every top-level deck can stop with "Timestep too small" after tens to
        hundreds of clocks, at every corner. ngspice names the first node of
-       its matrix, ibias. A Newton attempt across a fast flip leaves NaN in
-       the iterate, and every smaller step restarts from it, because the
-       kit's MOS and rppd models run through OSDI with no predictor and the
-       MOS model has no voltage limiting.
+       its matrix, ibias. A Newton attempt across a fast latch flip diverges,
+       the kit's MOS model (OSDI, no voltage limiting) turns the divergent
+       iterate into NaN, and ngspice retries every smaller step from it.
      - S
-     - Not fixed. No deck setting tried (trap, TMAX, chgtol) or latch input
-       buffering removed the stop, and neither ngspice's retry nor the kit's
-       model can be changed here. The DC decks give the operating point a
-       starting state, so that it no longer ends in NaN at ss_cold.
-     - ``make long`` (4,096 clocks at each corner), ``make sweep`` and every
-       top-level deck at every corner. The failure note on the modulator
-       transient stopping with NaN records the runs.
+     - The DC, start-up and long decks pause every 1 us to write the accepted
+       solution, and after a stop go on from it with the same deck, its
+       sources shifted in time (``bench/segments.spice``,
+       ``ampwell.restart``). No circuit, model or tolerance changes. signoff
+       voids a run that logged the stop, so those rows are "tool:" rows of
+       the pending list and ``make topcheck`` holds them from the joined
+       segments. The test-mode deck, with the RTL in Icarus, cannot go on
+       and still stops.
+     - ``make topcheck`` in ``make test`` (every DC and start-up run at every
+       corner), ``make sweep``, ``make long``. The failure note on the
+       modulator transient stopping with NaN records the runs and the check
+       of a continued run against the one it replaces.
    * - R6
      - The event-driven bridges into the RTL about double the accepted time
        points of a deck, even when their input never changes.

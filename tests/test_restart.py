@@ -73,6 +73,14 @@ def test_next_segment_writes_deck_and_list(tmp_path):
     assert restart.main(["next", "--folder", str(tmp_path)]) == 1
 
 
+def test_a_deck_with_logic_in_icarus_is_not_continued(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK.replace("* deck", "* deck\n.model rtl d_cosim simulation=\"ivlng\""))
+    (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
+    assert restart.main(["start", "--folder", str(tmp_path)]) == 0
+    assert restart.main(["next", "--folder", str(tmp_path), "--t0", "9.00615e-06"]) == 1
+    assert not (tmp_path / "restart.sp").exists()
+
+
 @pytest.mark.parametrize("text", ["", "0 0\n2 1e-6\n", "0 0\n1 x\n", "0 0\n1 2e-6\n2 1e-6\n", "0\n"])
 def test_bad_segment_list_fails(tmp_path, text):
     (tmp_path / "segments.txt").write_text(text)

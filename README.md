@@ -76,14 +76,20 @@ CORNER=...`.
 
 Every top-level transient can stop with "Timestep too small" after tens to
 hundreds of clocks, at any corner. A Newton attempt across a fast latch flip
-leaves NaN in ngspice's iterate, and every smaller step restarts from it,
-because the kit's MOS and rppd models run through OSDI with no predictor and
-the MOS model has no voltage limiting. Whether a DC or test-mode row gets a
-figure therefore depends on where its run stops, so those rows stand in
-`signoff/pending` with the mechanism, and the failure note on the modulator
-transient stopping with NaN records every setting tried. The quantiser rows
-of the modulator configuration (offset, sign, forward bias, well current)
-are judged on the extracted quantiser by `make test`.
+diverges, the kit's MOS model (compiled through OSDI, with no voltage
+limiting) turns the divergent iterate into NaN, and ngspice retries every
+smaller step from it. The DC and start-up decks therefore pause every 1 us of
+simulated time to write the accepted solution, and after a stop they go on
+from it with the same deck and its sources shifted in time
+(`bench/segments.spice`, `ampwell.restart`). Nothing in the circuit, its
+models or the tolerances changes, and a continued run was checked against
+the run it replaces. signoff voids every run whose log holds the stop, also
+one that went on to its end, so these rows stand in `signoff/pending` as
+"tool:" rows, and `make topcheck` (part of `make test`) holds each of them to
+its limit from signoff's own run folders. The test-mode deck runs testctl as
+RTL in Icarus, which cannot start a second simulation in the same ngspice
+process, so it cannot go on and still stops. The failure note on the
+modulator transient stopping with NaN gives the runs.
 
 The power figure is the average over the 256 weighted clocks of every bench
 source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP,
@@ -114,11 +120,11 @@ make demo    # the whole modulator at tt on +0.5 of full scale: ones density and
 make test    # build from source, run the unit tests, then signoff run on every configuration
 ```
 
-`make test` builds the quantiser's GDS into `build/gds/` and ends with
-`signoff run` on `signoff/ampwell.toml` and `signoff/quantiser.toml`, then prints
-`signoff/pending`, the list of rows and parts not met or not built yet. Only a
-last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failure is on the pending list.
+`make test` builds the quantiser's GDS into `build/gds/`, runs
+`signoff run` on `signoff/ampwell.toml` and `signoff/quantiser.toml`, prints
+`signoff/pending`, the list of rows and parts not met or not built yet, and
+ends with `make topcheck`. Only a last line of `SIGNOFF PASS` from signoff is
+signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## 4 Benches
 
@@ -147,7 +153,7 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 | `rtl/` | testctl in SystemVerilog |
 | `layout/` | the quantiser layout script (klayout.db with the kit's PCells) and its picture |
 | `bench/` | ngspice benches and their shared fixtures |
-| `ampwell/` | figures computed from bench waveforms (ones density, test code, settling, CPU time) |
+| `ampwell/` | figures computed from bench waveforms (ones density, power, test code, settling, CPU time), the continuation of a stopped transient and the own check of the top-level rows |
 | `tests/` | unit tests of `ampwell/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review record and the design failure notes |

@@ -127,7 +127,7 @@ itself, is done by the benches:
   there, so the sources carry no current (VDD's current read 0 against
   131 uA in the run that went on).
 - The continuation was checked against the run it replaces. In dc_pos at
-  tt (signoff sim, schematic, this revision's segments) the first segment
+  tt (signoff sim, extracted quantiser, other blocks schematic) the first segment
   went on for 123 ns past its checkpoint at 53.0408 us before it stopped,
   and the restarted segment covers the same 123 ns. Past its operating point
   the two agree within 16 nA on VDD's current (which spans 243 uA there),
@@ -153,8 +153,21 @@ holds each figure to its row's limit. It runs in `make test`.
   inner node of its dpwdnw diode (62.5 us at tt, 33.4 us at ff_hot), the same
   stall that the quantiser's well diode once caused. The well is now held as
   its junction capacitance, 25 fF.
-- With both changes a dc_pos run at tt still stopped at 43.2 us, so the DC,
-  test-mode and start-up rows stand open in the pending list with this
-  mechanism. A fix needs either voltage limiting in the kit's compiled MOS
-  model or a retry in ngspice that starts from the last accepted solution.
-  Neither can be changed by this project.
+- With both changes a dc_pos run at tt still stopped at 43.2 us, which led
+  to the continuation of section 5.
+- Runs with the continuation (signoff sim, extracted quantiser, other blocks
+  schematic, one core each, before
+  the sign-off run): dc_pos at tt went on after 3 stops (the first at
+  53.16 us) to its end with a ones error of 0.003997 and 121.2 uW; dc_neg at
+  tt after 5 stops (the first at 1.37 us) with 0.000061; dc_pos at ff_hot,
+  which no earlier run had finished, after 3 stops with 0.006177; startup
+  at ss_cold after 1 stop, settled in 2.691 us.
+- Open: the test-mode deck runs testctl as RTL in Icarus through d_cosim.
+  A continued segment was tried with the RTL in a bench wrapper that logged
+  its registers and loaded them again (checked in Icarus alone, where the
+  shifted-out code and TDONE matched the uninterrupted run). In ngspice the
+  second circuit's Icarus instance did not start ("This VVP simulation has
+  already run and can not be reused"), and the logic went unconnected, so
+  the wrapper was dropped and ampwell.restart refuses a deck with d_cosim.
+  The test-mode deck still stops. `make long` has not been run to its end
+  with the continuation.
