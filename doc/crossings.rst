@@ -363,3 +363,72 @@ Table 2.
      - ff_hot_rc_wcs
      - 59.3 dB
      - OTA 2 DC gain over the swing, against the 60 dB design target.
+
+4 Reruns After the OTA Resize
+=============================
+
+The OTA was resized after the runs above (the OTA failure note gives the
+sizes). Its ``ota_loop`` bench was run again at the fast, hot and low-supply
+crossing with ``signoff sim signoff/ampwell.toml ota_loop --corner ff_hot
+--at vdd=0.85 --schematic`` at commit f7f0cab. OTA 2 now reaches 61.2 dB,
+while OTA 1 stays below the design target at 57.9 dB. Every stability and
+headroom row is met there. Table 4 gives the figures.
+
+.. list-table:: Table 4. ota_loop at ff_hot with VDD at 0.85 V, schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Limit or target
+     - Value
+   * - ota_loop.gain1_db
+     - at least 60 dB (target)
+     - **57.9**
+   * - ota_loop.gain2_db
+     - at least 60 dB
+     - 61.2
+   * - ota_loop.pm1_deg, pm2_deg
+     - at least 55 deg
+     - 60.9, 72.6
+   * - ota_loop.cm1_pm_deg, cm2_pm_deg
+     - at least 45 deg
+     - 56.5, 61.8
+   * - ota_loop.tail_vsd_mv, pair_vsd_mv
+     - at least 150 mV
+     - 439.3, 216.1
+
+5 Whole Modulator at the Low-Supply Crossing
+============================================
+
+The whole modulator was run once at ff_hot with VDD at 0.85 V and VDDD at
+1.08 V, on +0.5 of full scale, with ``signoff sim signoff/ampwell.toml dc_pos
+--corner ff_hot --at vdd=0.85 --at vddd=1.08 --schematic`` at commit f7f0cab
+(the quantiser from its schematic). The transient stopped once, at 69.6 us,
+and went on from its checkpoint at 69.1 us (the failure note on the
+modulator transient stopping with NaN describes the continuation). The
+figures below come from ``python3 -m ampwell.post`` on the joined segments,
+because signoff gives none for a run that went on.
+
+.. list-table:: Table 5. dc_pos at ff_hot, VDD 0.85 V, VDDD 1.08 V, schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Limit
+     - Value
+   * - dc_pos.ones_error
+     - at most 0.02
+     - **0.036**
+   * - dc_pos.ones_density
+     - 0.75 ideal
+     - 0.714
+   * - dc_pos.power_uw
+     - at most 250 uW (row at tt)
+     - 117.9
+
+The ones error misses its row. The density stays between 0.69 and 0.75 in
+every block of 32 clocks from the start of the window, so the miss is not
+an effect of the continuation at clock 177. The first integrator's outputs
+sit at 0.54 V and 0.31 V at the checkpoints, against a common mode of
+0.425 V. The cause has not been found, and the case stands in the pending
+list.

@@ -66,9 +66,12 @@ CORNER=...`.
 | Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
-| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.66 mV (earlier run) | 0.64 mV (earlier run) | 0.66 mV (earlier run) | `make ota_offset` |
-| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | | 63.4 and 67.7 deg | | `make ota_loop CORNER=ss_cold` |
-| Input-pair tail and pair VSD, worse OTA | at least 150 mV | | 289 and 229 mV | | `make ota_loop CORNER=ss_cold` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.59 mV (a) | 0.59 mV (a) | 0.59 mV (a) | `make ota_offset` |
+| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 23.0 mV (a) | 22.1 mV (a) | 24.6 mV (a) | `make ota_offset` |
+| OTA 2 DC gain, lowest over its swing | at least 60 dB | 67.8 dB (a) | 66.8 dB (a) | 61.7 dB (a) | `make ota_loop` |
+| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 70.7 and 78.0 deg (a) | 81.6 and 82.2 deg (a) | 59.6 and 72.9 deg (a) | `make ota_loop` |
+| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 58.6 and 63.1 deg (a) | 59.0 and 63.2 deg (a) | 57.4 and 62.6 deg (a) | `make ota_loop` |
+| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 404 and 228 mV (a) | 294 and 232 mV (a) | 578 and 218 mV (a) | `make ota_loop` |
 | Bootstrapped switch on-resistance | at most 2 kohm | 0.19 kohm | 0.30 kohm | 0.16 kohm | `make switches` |
 | Worst gate-oxide voltage of the bootstrapped switch | at most 1.2 V | 0.95 V | 0.88 V | 1.01 V | `make switches` |
 | Reference switch on-resistance | at most 3 kohm | 1.10 kohm (earlier run) | 2.10 kohm (earlier run) | 0.66 kohm | `make switches` |
@@ -90,6 +93,19 @@ its limit from signoff's own run folders. The test-mode deck runs testctl as
 RTL in Icarus, which cannot start a second simulation in the same ngspice
 process, so it cannot go on and still stops. The failure note on the
 modulator transient stopping with NaN gives the runs.
+
+`make sweep` runs the whole modulator at tt for eight DC inputs from -0.9 to
++0.9 of full scale. Table 2 gives each ones error from the run of commit
+f7f0cab (extracted quantiser, other blocks schematic), in which every run
+reached its end. Beyond about 0.6 of full scale the error exceeds the 0.02
+that the rows hold at 0 and +/-0.5, with the density drawn towards 0.5, and
+at -0.9 the loop is overloaded. The cause is open in `signoff/pending`.
+
+| Input, of full scale | -0.9 | -0.643 | -0.386 | -0.129 | 0.129 | 0.386 | 0.643 | 0.9 |
+|---|---|---|---|---|---|---|---|---|
+| Ones density | 0.0086 | 0.1455 | 0.2937 | 0.4368 | 0.5598 | 0.6914 | 0.7886 | 0.9497 |
+| Ones error | 0.041 | 0.033 | 0.013 | 0.0013 | 0.0047 | 0.0016 | 0.033 | 0.0003 |
+| Restarts from a checkpoint | 1 | 4 | 1 | 6 | 1 | 4 | 1 | 0 |
 
 The power figure is the average over the 256 weighted clocks of every bench
 source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP,
@@ -129,7 +145,7 @@ signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 ## 4 Benches
 
 Each bench is a plain ngspice deck in `bench/` and runs at one corner with
-`make BENCH CORNER=tt` (or ss_cold, ff_hot). Table 2 lists them.
+`make BENCH CORNER=tt` (or ss_cold, ff_hot). Table 3 lists them.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -162,14 +178,17 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 
 `make speed` runs three 20-clock decks of the whole modulator at zero input
 at tt and prints Newton iterations per clock, which repeat exactly, with CPU
-seconds, which depend on the machine's load. The figures below are from one
-run of `make speed` on a machine shared with other simulations.
+seconds, which depend on the machine. The figures below are from one run of
+`make speed` at commit 022175e on a machine with no other simulation running.
+Per Newton iteration this machine took about 1.8 times the CPU time of the
+one that gave 1.20 s per clock for the analog deck in an earlier revision.
+These decks run in one segment and never go on from a checkpoint.
 
 | Deck | Newton iterations per clock | CPU seconds per clock |
 |---|---|---|
-| speed_analog, analog blocks alone | 887 | 1.20 |
-| speed, with testctl's bit path as kit flip-flops | 1002 | 2.33 |
-| speed_rtl, with testctl as RTL through d_cosim | 1620 | 2.37 |
+| speed_analog, analog blocks alone | 905 | 2.22 |
+| speed, with testctl's bit path as kit flip-flops | 1010 | 2.73 |
+| speed_rtl, with testctl as RTL through d_cosim | 1628 | 3.28 |
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
 deck, which the deck with the bit path misses. The clock generator costs
