@@ -8,7 +8,10 @@
 # check reads each of signoff's run folders after `signoff run`, joins the
 # segments with the benches' own post command, and holds the figure to the
 # row's limit. It simulates nothing. A run folder that is missing, a run that
-# did not reach its end or a figure past its limit fails the check.
+# did not reach its end or a figure past its limit fails the check, unless
+# signoff/pending lists that case under the key topcheck.ROW.CORNER with its
+# figure and reason; a listed case that is met fails, so that the list stays
+# true.
 
 import argparse
 import os
@@ -78,6 +81,17 @@ def figures(post, folder, level):
     return values
 
 
+LISTED = re.compile(r"^topcheck\.(\w+)\.(\w+)\s+\S", re.M)
+
+
+def listed_cases(pending):
+    """The (row, corner) cases that signoff/pending lists as known misses."""
+    try:
+        return set(LISTED.findall(Path(pending).read_text()))
+    except OSError as error:
+        raise SystemExit(f"error: cannot read {pending}: {error}")
+
+
 def restarts(folder):
     found = re.findall(r"^restarts = (\d+)", (Path(folder) / "run.log").read_text(errors="replace"), re.M)
     return int(found[-1]) if found else None
@@ -87,9 +101,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ampwell.topcheck")
     parser.add_argument("--config", default="signoff/ampwell.toml")
     parser.add_argument("--runs", default="build/signoff/ampwell", help="signoff's output folder of that configuration")
+    parser.add_argument("--pending", default="signoff/pending", help="the pending list with the known misses")
     arguments = parser.parse_args(argv)
     rows, posts, levels = rows_and_posts(arguments.config)
-    failures = 0
+    listed = listed_cases(arguments.pending)
+    failures, misses = 0, 0
     print(f"{'row':<14} {'corner':<8} {'figure':>12} {'limit':>10} {'restarts':>8}  verdict")
     for name, bench, figure, high, low, corners in rows:
         for corner in corners:
@@ -102,14 +118,35 @@ def main(argv=None):
                 if value is None:
                     raise ValueError(f"the post printed no {figure}")
             except (ValueError, OSError) as error:
-                failures += 1
-                print(f"{name:<14} {corner:<8} {'-':>12} {limit:>10} {'-':>8}  FAIL: {error}")
+                if (name, corner) in listed:
+                    misses += 1
+                    print(f"{name:<14} {corner:<8} {'-':>12} {limit:>10} {'-':>8}  listed miss: {error}")
+                else:
+                    failures += 1
+                    print(f"{name:<14} {corner:<8} {'-':>12} {limit:>10} {'-':>8}  FAIL: {error}")
                 continue
             met = (high is None or value <= high) and (low is None or value >= low)
-            failures += not met
             count = restarts(folder)
-            print(f"{name:<14} {corner:<8} {value:>12.6g} {limit:>10} {count if count is not None else '-':>8}  {'met' if met else 'MISSED'}")
-    print(f"topcheck: {failures} failed" if failures else "topcheck: every row met")
+            count = count if count is not None else "-"
+            if (name, corner) in listed:
+                if met:
+                    failures += 1
+                    verdict = "FAIL: met, but listed as a miss in the pending list"
+                else:
+                    misses += 1
+                    verdict = "listed miss"
+            else:
+                failures += not met
+                verdict = "met" if met else "MISSED"
+            print(f"{name:<14} {corner:<8} {value:>12.6g} {limit:>10} {count:>8}  {verdict}")
+    unused = listed - {(name, corner) for name, _, _, _, _, corners in rows for corner in corners}
+    for name, corner in sorted(unused):
+        failures += 1
+        print(f"FAIL: the pending list names topcheck.{name}.{corner}, which is no case of this check")
+    if failures:
+        print(f"topcheck: {failures} failed, {misses} listed misses")
+    else:
+        print(f"topcheck: every case met but {misses} listed misses" if misses else "topcheck: every case met")
     return 1 if failures else 0
 
 

@@ -39,27 +39,29 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 ## 2 Results
 
-Table 1 gives the figures with the run that made each. The quantiser's
-offset, sign, forward-bias and well-current figures come from `make test` on
-commit 7eb37f9 in a fresh clone, which ended SIGNOFF OPEN on
-`signoff/ampwell.toml` and SIGNOFF PASS on `signoff/quantiser.toml`, in
-2734 s. Figures of the
-quantiser come from its extracted layout (`signoff run
-signoff/quantiser.toml`), and all others from the schematic. Figures marked
-"earlier run" come from the sign-off run of commit da4585d, before the
-changes of this revision, and the DC and test-mode rows now stand open, as
-the paragraph below the table says. A single bench reruns with `make BENCH
-CORNER=...`.
+Table 1 gives the figures with the run that made each. Figures marked (c)
+come from `make test` on commit 2e090b7 in a fresh clone (.ci/run); its DC
+figures are those of `make topcheck`, read from the joined segments of
+signoff's own runs, with the extracted quantiser and every other block from
+its schematic. That run was ended by hand after its DC runs, before the
+start-up and block benches, because it would have run past the time left.
+Figures marked (a) come from `signoff sim` of ota_loop and ota_offset (30
+samples) at commit 45878c9, schematic, and (b) from `signoff sim` of one
+bench at one corner at commit f7f0cab. The quantiser's own figures come from
+`make test` on commit 7eb37f9 in a fresh clone (SIGNOFF PASS on
+`signoff/quantiser.toml`, extracted layout). Figures marked "earlier run"
+come from the sign-off run of commit da4585d. A single bench reruns with
+`make BENCH CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (earlier run) | 0.000061 (earlier run) | stops (pending) | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0 (earlier run) | 0.000061 (earlier run) | stops (pending) | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (earlier run) | 0 (earlier run) | stops (pending) | `make dc_pos` |
-| Power from every supply, reference and bias source | at most 250 uW | 120.8 uW (earlier run) | | | `make dc_zero` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (c, 5 restarts) | operating point fails (pending) | **0.0476** (c, 1 restart, pending) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0.0187 (c, 1 restart) | operating point fails (pending) | 0.0145 (c, 1 restart) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.0040 (c, 3 restarts) | 0.00097 (c, 5 restarts) | 0.0062 (c, 3 restarts) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 121.7 uW (c) | | | `make dc_zero` |
 | Test-mode code against the bits it counted | 0 LSB | stops (pending) | | | `make testmode` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stops (pending) | | | `make testmode` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (earlier run) | 0.35 us (earlier run) | `make startup` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (b, 1 restart) | 0.35 us (earlier run) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
 | Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV | 5.61 mV | 6.05 mV | `make qoffset` |

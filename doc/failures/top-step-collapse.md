@@ -162,6 +162,14 @@ holds each figure to its row's limit. It runs in `make test`.
   tt after 5 stops (the first at 1.37 us) with 0.000061; dc_pos at ff_hot,
   which no earlier run had finished, after 3 stops with 0.006177; startup
   at ss_cold after 1 stop, settled in 2.691 us.
+- In the sign-off run of commit 2e090b7 (.ci/run in a fresh clone) all
+  seven DC runs that started reached their ends, after 0 to 5 restarts each.
+  dc_neg and dc_zero at ss_cold failed their operating point: gmin stepping,
+  source stepping and ngspice's transient operating point all went on from a
+  NaN iterate, as in the earlier sign-off run. Rerun by hand with nodesets
+  on every node from the tt operating point, the direct iteration and the
+  stepping still fail, but the transient operating point converges. Those
+  nodesets are not in the decks yet.
 - Open: the test-mode deck runs testctl as RTL in Icarus through d_cosim.
   A continued segment was tried with the RTL in a bench wrapper that logged
   its registers and loaded them again (checked in Icarus alone, where the
