@@ -8,7 +8,6 @@ CORNER  ?= tt
 CONFIG  := signoff/ampwell.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-
 TOP_BENCHES   := dc_neg dc_zero dc_pos testmode startup
 BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
 SAMPLED       := qoffset ota_offset
@@ -96,9 +95,22 @@ test: rtl layout pytest signoff topcheck
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, each on its own cores, and each log is
+# printed when its run has ended: the quantiser's (DRC, LVS, extraction and a
+# few short runs) on one core, the modulator's on the other seven, where the
+# 1068-clock test-mode run alone takes most of an hour.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    case $$config in *quantiser*) cores=1;; *) cores=7;; esac; \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "=== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -17,6 +17,8 @@
 #
 # Commands, run by the deck through ngspice's shell command:
 #   start   begins segments.txt with the first segment at t0 = 0
+#   first   appends a retry of the first segment and writes start.sp, the
+#           deck with its own starting state and no control block
 #   next    appends the next segment and writes restart.sp
 
 import argparse
@@ -27,6 +29,7 @@ from pathlib import Path
 SEGMENTS = "segments.txt"
 CHECKPOINT = "checkpoint.ic"
 RESTART = "restart.sp"
+START = "start.sp"
 
 
 class RestartError(ValueError):
@@ -108,10 +111,8 @@ def read_checkpoint(path):
 T0_PARAMETER = re.compile(r"^\.param\s+t0\s*=\s*0\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-def restart_deck(deck, t0, ic_file):
-    """The deck without its control blocks and node sets, shifted to t0, starting from ic_file."""
-    if not T0_PARAMETER.search(deck):
-        raise RestartError("the deck has no line '.param t0=0' to shift its sources by")
+def circuit_lines(deck, starting_state):
+    """The deck's lines without its control blocks and .end; with or without its .ic and .nodeset lines."""
     out, in_control = [], False
     for line in deck.splitlines():
         word = line.strip().lower()
@@ -122,12 +123,26 @@ def restart_deck(deck, t0, ic_file):
             if word.startswith(".endc"):
                 in_control = False
             continue
-        if word.startswith(".nodeset") or word == ".end":
+        if word == ".end":
+            continue
+        if not starting_state and (word.startswith(".nodeset") or word.startswith(".ic")):
             continue
         out.append(line)
     if in_control:
         raise RestartError("a .control block has no .endc")
-    text = T0_PARAMETER.sub(f".param t0={t0!r}", "\n".join(out))
+    return out
+
+
+def start_deck(deck):
+    """The deck as it starts, without its control blocks, for a retry of the first segment."""
+    return "\n".join(circuit_lines(deck, starting_state=True)) + "\n.end\n"
+
+
+def restart_deck(deck, t0, ic_file):
+    """The deck without its control blocks and starting state, shifted to t0, starting from ic_file."""
+    if not T0_PARAMETER.search(deck):
+        raise RestartError("the deck has no line '.param t0=0' to shift its sources by")
+    text = T0_PARAMETER.sub(f".param t0={t0!r}", "\n".join(circuit_lines(deck, starting_state=False)))
     # A source corner 1 ps after the start makes the first step short, so the
     # restart does not open with the long step that failed.
     return (f"{text}\n"
@@ -150,6 +165,21 @@ def start(folder):
     (folder / SEGMENTS).write_text("0 0.0\n")
 
 
+def first_again(folder, deck_name):
+    """Write the deck that runs the first segment again from the deck's own starting state."""
+    segments = read_segments(folder / SEGMENTS)
+    if any(t0 != 0 for _, t0 in segments):
+        raise RestartError("the first segment cannot be run again after a later one has started")
+    deck = (folder / deck_name).read_text()
+    if "d_cosim" in deck:
+        raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
+    (folder / START).write_text(start_deck(deck))
+    index = len(segments)
+    with open(folder / SEGMENTS, "a") as handle:
+        handle.write(f"{index} 0.0\n")
+    print(f"restart {index} at t0 = 0 from the deck's starting state")
+
+
 def next_segment(folder, deck_name, t0):
     """Write the deck that continues from the checkpoint, which was taken at t0."""
     segments = read_segments(folder / SEGMENTS)
@@ -170,7 +200,7 @@ def next_segment(folder, deck_name, t0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ampwell.restart")
-    parser.add_argument("command", choices=["start", "next"])
+    parser.add_argument("command", choices=["start", "first", "next"])
     parser.add_argument("--folder", default=".", help="run folder (default: the current one)")
     parser.add_argument("--deck", default="run.sp", help="the deck to restart")
     parser.add_argument("--t0", type=float, help="time of the checkpoint in the whole run (next)")
@@ -179,6 +209,8 @@ def main(argv=None):
     try:
         if arguments.command == "start":
             start(folder)
+        elif arguments.command == "first":
+            first_again(folder, arguments.deck)
         else:
             if arguments.t0 is None:
                 raise RestartError("next needs --t0")

@@ -37,7 +37,7 @@ def load(path):
 def rows_and_posts(config_path):
     """Rows on the segmented benches, each with its corners, and each bench's post command."""
     config = load(config_path)
-    specs, corners, levels = [], [], {}
+    specs, corners = [], []
     for included in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
         limits = load(Path(config_path).parent.parent / included)
         specs += limits.get("spec", [])

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import restart
+
 PERIOD = 390.625e-9
 
 
@@ -51,7 +53,6 @@ def read_segments(folder, stem="seg", listing="segments.txt"):
     continued from a checkpoint before the point where segment k stopped.
     A restarted segment's row at its own time 0 is left out.
     """
-    from . import restart
     try:
         segments = restart.read_segments(Path(folder) / listing)
     except restart.RestartError as error:

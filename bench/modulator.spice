@@ -56,10 +56,22 @@ VRSTN  rst_n   0  pulse(0 {vddd} {1.25*period - t0} 1n 1n 1 2)
 * Starting state
 * ------------------------------------------------------------------------------
 
-* CLK starts high, so the quantiser is deciding at the operating point. The
-* decision D = 1 is suggested, or its latch and the set-reset latch start
-* metastable and the first Newton iterations leave the kit's models at NaN,
-* which no later method of ngspice's operating point recovers from.
-.nodeset v(xdut.setp)={vdd} v(xdut.setn)=0 v(xdut.xsr.qb)=0 v(xdut.xsr.q)={vdd}
-.nodeset v(xdut.d)={vdd} v(xdut.db)=0 v(xdut.xq.gp)=0 v(xdut.xq.gn)={vdd}
+* The summing nodes of both integrators have no DC path: in either phase they
+* see only capacitor plates, open switches and the OTA gates. At DC the input
+* pairs' gate leakage carries them up to the tails, the pairs turn off and the
+* OTA outputs sit at VDD: with node sets alone, the operating point at tt had
+* both integrators' outputs at VDD and D and DB both at 0.58 V, and at ss_cold
+* every method of the operating point failed (sign-off run of commit 2e090b7).
+* The .ic lines start them at 0.1 V, the level of VCMI from the bias block
+* (0.092 V to 0.111 V over the corners), so each OTA starts in its working
+* region with equal charge on its two feedback capacitors. They hold only at
+* the operating point, and the loop takes up the small difference from VCMI.
+.ic v(xdut.xint1.vgp)=0.1 v(xdut.xint1.vgn)=0.1 v(xdut.xint2.vgp)=0.1 v(xdut.xint2.vgn)=0.1
+
+* CLK starts high, so the quantiser is deciding at the operating point, with
+* its inputs exactly equal. The decision D = 1 is held at the operating point,
+* or its latch and the set-reset latch start metastable (D and DB both near
+* 0.6 V at tt).
+.ic v(xdut.setp)={vdd} v(xdut.setn)=0 v(xdut.xsr.qb)=0 v(xdut.xsr.q)={vdd}
+.ic v(xdut.d)={vdd} v(xdut.db)=0 v(xdut.xq.gp)=0 v(xdut.xq.gn)={vdd}
 .nodeset v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}

@@ -122,7 +122,9 @@ while $n < $&steps
   alterparam s3 = $neg
   alterparam s4 = $&mid_b
   reset
-  tran 0.2n 1757n
+  * 2 ns largest step: the search reads only the sign of each decision, as
+  * in the offset bench; the resolve and current runs below keep 0.2 ns.
+  tran 2n 1757n
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9

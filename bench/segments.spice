@@ -13,14 +13,22 @@
 * limiting, so an attempt that diverges across a fast latch flip can leave
 * NaN in that iterate, and then every smaller step fails ("Timestep too
 * small"). The failure note on the modulator transient stopping with NaN has
-* the runs. Every 1 us of simulated time the first segment pauses and writes
-* its accepted solution as .ic lines (wrnodev). After a stop, ampwell.restart
-* loads the same deck with that checkpoint as its initial state and its
-* sources shifted by t0, and the run goes on from there, in segments of 2 us
-* that each end with a checkpoint. (A deck with .ic lines cannot pause and go
-* on: ngspice loads the .ic values again when it resumes.) The circuit, its
-* models and every tolerance stay as they are. A run gives up after 50
-* restarts, a limit by count.
+* the runs. The run is therefore a chain of segments of 4 us. Each one ends
+* by writing its last solution as .ic lines (wrnodev), and the next one is the
+* same deck loaded again by ampwell.restart, starting from those lines with
+* every timed source shifted by t0. After a stop, the segment is run again
+* from the checkpoint at its start with half the largest step (the first
+* segment from the deck's own starting state, start.sp). The circuit, its
+* models and every tolerance stay as they are. A run gives up after 50 such
+* retries, a limit by count.
+*
+* Every segment is a separate transient because the modulator decks start
+* from .ic lines (the integrators' summing nodes float at DC), and ngspice
+* applies .ic lines again whenever a paused transient resumes, so a run
+* cannot pause to write a checkpoint and go on. Each segment boundary costs
+* about one second of parsing and an operating point held by the .ic lines.
+* Each segment starts at a whole multiple of 4 us, so t0 passes through
+* ngspice's variables without rounding.
 
 .control
 save $keep
@@ -30,100 +38,74 @@ shell PYTHONPATH=$ROOT python3 -m ampwell.restart start
 
 * The loop's state is kept in variables, because a vector made by let after
 * a transient belongs to that transient's plot and is gone after a restart.
-set every     = 1e-6
-set chainlen  = 2e-6
-set chain     = 0
+set chainlen  = 4e-6
 set segment   = 0
+set started   = 0
 set restarts  = 0
 set retries   = 0
 set t0        = 0
-set ckbase    = -1
-set ckat      = 0
 set step      = 1e-8
-set nextcheck = $every
 set stopat    = "$&tstop"
-set segend    = $stopat
-stop when time > $nextcheck
-tran $step $stopat
+let tmp = $stopat
+if tmp > $chainlen
+  let tmp = $chainlen
+end
+set segend = "$&tmp"
+tran $step $segend
 
 set going = 1
 while $going > 0
   let tl = time[length(time) - 1]
   let global = $t0 + tl
+  wrdata seg$segment $keep
   if tl > $segend - 1e-12
-    wrdata seg$segment $keep
     if global > $stopat - 1e-12
       * the run reached its end
       set going = 0
     else
-      * a segment after a restart ended: go on from its last point
+      * the segment reached its end: the next one starts from its last point
       wrnodev checkpoint.ic
-      set ckbase = $t0
-      set ckat = "$&tl"
+      let tmp = $started + 1
+      set started = "$&tmp"
+      let tmp = $started*$chainlen
+      set t0 = "$&tmp"
       set retries = 0
-      set t0 = "$&global"
-      let tmp = $segment + 1
-      set segment = "$&tmp"
       set step = 1e-8
+    end
+  else
+    * a stop: run the segment again from the checkpoint at its start
+    let tmp = $restarts + 1
+    set restarts = "$&tmp"
+    let tmp = $retries + 1
+    set retries = "$&tmp"
+    let tmp = 1e-8/(2^$retries)
+    set step = "$&tmp"
+    if $restarts > 50
+      echo "error: the transient stopped at $&global s after $restarts retries"
+      set going = 0
+    end
+  end
+  if $going > 0
+    let tmp = $segment + 1
+    set segment = "$&tmp"
+    delete all
+    if $started > 0
       shell PYTHONPATH=$ROOT python3 -m ampwell.restart next --t0 $t0
       remcirc
       destroy all
       source restart.sp
-      let tmp = $stopat - $t0
-      if tmp > $chainlen
-        let tmp = $chainlen
-      end
-      set segend = "$&tmp"
-      tran $step $segend
-    end
-  else
-    if $chain = 0 & tl > $nextcheck
-      * a checkpoint of the first segment: the accepted solution at tl
-      wrnodev checkpoint.ic
-      set ckbase = $t0
-      set ckat = "$&tl"
-      delete all
-      let tmp = tl + $every
-      set nextcheck = "$&tmp"
-      stop when time > $nextcheck
-      resume
     else
-      * a stop: continue from the last checkpoint
-      wrdata seg$segment $keep
-      if $restarts >= 50
-        echo "error: the transient stopped at $&global s after $restarts restarts"
-        set going = 0
-      else
-        if $ckbase < 0
-          echo "error: the transient stopped at $&global s before its first checkpoint"
-          set going = 0
-        else
-          let tmp = $ckbase + $ckat
-          set t0 = "$&tmp"
-          * a second stop before a new checkpoint retries with a shorter largest step
-          let tmp = 1e-8/(2^$retries)
-          set step = "$&tmp"
-          let tmp = $retries + 1
-          set retries = "$&tmp"
-          let tmp = $restarts + 1
-          set restarts = "$&tmp"
-          let tmp = $segment + 1
-          set segment = "$&tmp"
-          set chain = 1
-          delete all
-          shell PYTHONPATH=$ROOT python3 -m ampwell.restart next --t0 $t0
-          remcirc
-          destroy all
-          source restart.sp
-          let tmp = $stopat - $t0
-          if tmp > $chainlen
-            let tmp = $chainlen
-          end
-          set segend = "$&tmp"
-          tran $step $segend
-        end
-      end
+      shell PYTHONPATH=$ROOT python3 -m ampwell.restart first
+      remcirc
+      destroy all
+      source start.sp
     end
+    let tmp = $stopat - $t0
+    if tmp > $chainlen
+      let tmp = $chainlen
+    end
+    set segend = "$&tmp"
+    tran $step $segend
   end
 end
 echo "restarts = $restarts"

@@ -15,6 +15,7 @@ DECK = """* deck
 .param t0=0
 VCLK clk 0 pulse(1.2 0 {195n - t0} 1n 1n 194n 390n)
 .nodeset v(xdut.d)=0.9
+.ic v(xdut.xint1.vgp)=0.1
 .control
 tran 10n 1u
 .endc
@@ -49,7 +50,7 @@ def test_missing_checkpoint_fails(tmp_path):
 def test_restart_deck_drops_control_and_nodesets_and_shifts_time():
     text = restart.restart_deck(DECK, 2.5e-5, "checkpoint1.ic")
     assert ".control" not in text and "tran 10n" not in text
-    assert ".nodeset" not in text
+    assert ".nodeset" not in text and ".ic v(xdut.xint1.vgp)" not in text
     assert ".param t0=2.5e-05" in text and ".param t0=0\n" not in text
     assert ".include checkpoint1.ic" in text
     assert text.rstrip().endswith(".end") and text.count(".end\n") == 1
@@ -73,12 +74,28 @@ def test_next_segment_writes_deck_and_list(tmp_path):
     assert restart.main(["next", "--folder", str(tmp_path)]) == 1
 
 
+def test_first_segment_runs_again_from_the_decks_own_start(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    assert restart.main(["start", "--folder", str(tmp_path)]) == 0
+    assert restart.main(["first", "--folder", str(tmp_path)]) == 0
+    text = (tmp_path / "start.sp").read_text()
+    assert ".ic v(xdut.xint1.vgp)=0.1" in text and ".nodeset v(xdut.d)=0.9" in text
+    assert ".control" not in text and ".param t0=0\n" in text
+    assert text.rstrip().endswith(".end") and text.count(".end\n") == 1
+    assert restart.read_segments(tmp_path / "segments.txt") == [(0, 0.0), (1, 0.0)]
+    # once a later segment has started, the first one is not run again
+    (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
+    assert restart.main(["next", "--folder", str(tmp_path), "--t0", "4e-06"]) == 0
+    assert restart.main(["first", "--folder", str(tmp_path)]) == 1
+
+
 def test_a_deck_with_logic_in_icarus_is_not_continued(tmp_path):
     (tmp_path / "run.sp").write_text(DECK.replace("* deck", "* deck\n.model rtl d_cosim simulation=\"ivlng\""))
     (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
     assert restart.main(["start", "--folder", str(tmp_path)]) == 0
     assert restart.main(["next", "--folder", str(tmp_path), "--t0", "9.00615e-06"]) == 1
-    assert not (tmp_path / "restart.sp").exists()
+    assert restart.main(["first", "--folder", str(tmp_path)]) == 1
+    assert not (tmp_path / "restart.sp").exists() and not (tmp_path / "start.sp").exists()
 
 
 @pytest.mark.parametrize("text", ["", "0 0\n2 1e-6\n", "0 0\n1 x\n", "0 0\n1 2e-6\n2 1e-6\n", "0\n"])
