@@ -1,0 +1,81 @@
+# CI takes longer than 45 minutes
+
+## 1. What was seen
+
+`.ci/run` of commit 0cc8310 in a fresh clone with an empty HOME took 5084 s
+(85 minutes) on this machine's 8 cores, against the 45 minutes that the
+corners issue asks for. The modulator's configuration took 66 minutes of
+it, and the quantiser's 19 minutes after it.
+
+The core-minutes of the modulator's configuration in that run, read from the
+times of each run folder's deck and log:
+
+| Bench | Runs | Core-minutes |
+|---|---:|---:|
+| qoffset | 90 | 246 |
+| quantiser | 15 | 58 |
+| testmode | 1 | 58 |
+| dc_pos | 3 | 56 |
+| dc_zero | 3 | 38 (ss_cold stopped at its operating point) |
+| dc_neg | 3 | 37 (ss_cold stopped at its operating point) |
+| startup | 3 | 15 |
+| every other bench | | 12 |
+| all | | 520 |
+
+## 2. Causes
+
+- The offset search of qoffset, and the trip-point search of the quantiser
+  bench, ran each decision with a 0.2 ns largest step, and a search is 12
+  or 13 transients of four decisions. The search reads only the sign of each
+  decision at a fixed time.
+- The two configurations ran one after the other.
+- The test-mode deck is one transient of 1068 clocks with testctl in Icarus
+  (d_cosim), so it cannot be split, continued or shared between cores. Its
+  58 minutes set the length of the modulator's configuration.
+
+## 3. What the test-mode deck costs
+
+Every XSPICE device in a deck about doubles the accepted time points of the
+modulator, whatever it does. Runs of the 20-clock speed deck with testctl
+as RTL, rerun in ngspice with `rusage all`, one change at a time (tt,
+schematic with the extracted quantiser, commit 0cc8310):
+
+| Deck | Newton iterations | Accepted points |
+|---|---:|---:|
+| as it is: input bridges, testctl, output bridges | 32564 | 6431 |
+| output bridges' edges 1 ns instead of 0.2 ns | 32485 | 6373 |
+| no output bridges | 32456 | 6360 |
+| input bridges alone, no testctl | 32910 | 6386 |
+| one input bridge, on TEST, which never changes | 32833 | 6405 |
+| one input bridge, on CLK | 32537 | 6376 |
+| input bridges' delays 1 ps instead of 1 ns | 32709 | 6462 |
+| and testctl's delay 1 ps | 32198 | 6427 |
+| no XSPICE device at all | 18102 | 3168 |
+
+The extra points lie within 20 ns after each CLK edge, where the median step
+falls from 0.40 ns to 0.10 ns. The same deck with no XSPICE device and
+`maxord=1` (first order only) took 9547 accepted points, so the XSPICE
+event loop cutting the integration order after its breakpoints is a lead;
+it was not followed into ngspice's source. No bridge or delay setting that
+was tried changes the count, and the test-mode deck keeps the RTL as the
+specification asks.
+
+method=trap took 23715 iterations with the logic (11621 without), 27% and
+36% fewer. It was not adopted: the decks were characterised with gear, and
+trap was not run over the corners and the rows.
+
+## 4. Fix
+
+- Both searches now run with a 2 ns largest step. Twelve qoffset samples
+  (ss_cold and ff_hot, seeds 1 to 6) gave the offsets of the 0.2 ns runs,
+  except one that moved by one search step (4.639 mV to 4.590 mV); tt sample
+  1 took 29 s instead of 140 s (3517 Newton iterations instead of 19913).
+  The quantiser bench at ss_cold (`signoff sim ... quantiser --corner
+  ss_cold`, commit 2341b7d) moved its trip points by at most 0.025 mV, one
+  search step, and its resolve times by at most 0.13 ns.
+- `make signoff` runs both configurations at once: the quantiser's on one
+  core and the modulator's on seven.
+
+The test-mode deck still takes most of an hour, so CI stays over 45
+minutes. The closing note of the corners issue gives the time of the CI run
+that ended it.
