@@ -70,13 +70,24 @@ def supplied_power(table, start=POWER_FROM, end=POWER_TO):
 
 
 def ones(arguments):
+    """Ones density of the decisions as the capture flip-flop samples them.
+
+    testctl captures the bit on the falling CLK edge and moves it to DOUT on
+    the next rising edge. The bit is read just before falling edges 0 to 287,
+    which DOUT shows after rising edges 1 to 288. The deck's flip-flops can
+    flip with no clock edge in the simulation (failure note on false
+    flip-flop flips), so DOUT is only compared with the bit, clock by clock.
+    """
     table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
-    at = waveform.after_rising_edges(density.SETTLE + density.WINDOW)
-    bits = waveform.logic(time, waveform.column(table, "v(dout)"), at, high_level(arguments.high))
+    count = density.SETTLE + density.WINDOW
+    high = high_level(arguments.high)
+    bits = waveform.logic(time, waveform.column(table, "v(bit)"), waveform.before_falling_edges(count), high)
+    shown = waveform.logic(time, waveform.column(table, "v(dout)"), waveform.after_rising_edges(count), high)
     value = density.ones_density(bits)
     print(f"ones_density = {value:.6f}")
     print(f"ones_error = {abs(value - density.ideal_density(full_scale(arguments.full_scale))):.6f}")
+    print(f"dout_mismatches = {int(np.sum(bits != shown))}")
     if arguments.power:
         print(f"power_uw = {supplied_power(table) * 1e6:.3f}")
 

@@ -110,3 +110,8 @@ def logic(time, values, at, high, margin=0.2):
 def after_rising_edges(count, period=PERIOD, offset=0.25):
     """Times a quarter period after rising edges 1 to count, for a clock that starts high at 0."""
     return (np.arange(1, count + 1) + offset) * period
+
+
+def before_falling_edges(count, period=PERIOD, ahead=2e-9):
+    """Times just before falling edges 0 to count - 1, for a clock that starts high at 0."""
+    return (np.arange(count) + 0.5) * period - ahead

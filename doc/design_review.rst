@@ -154,14 +154,14 @@ lose margin or leave behaviour undefined.
        the kit's MOS model (OSDI, no voltage limiting) turns the divergent
        iterate into NaN, and ngspice retries every smaller step from it.
      - S
-     - The DC, start-up and long decks pause every 1 us to write the accepted
-       solution, and after a stop go on from it with the same deck, its
-       sources shifted in time (``bench/segments.spice``,
-       ``ampwell.restart``). No circuit, model or tolerance changes. signoff
-       voids a run that logged the stop, so those rows are "tool:" rows of
-       the pending list and ``make topcheck`` holds them from the joined
-       segments. The test-mode deck, with the RTL in Icarus, cannot go on
-       and still stops.
+     - The DC, start-up and long decks run as a chain of 4 us transients,
+       each started from the last solution of the one before, with the same
+       deck and its sources shifted in time (``bench/segments.spice``,
+       ``ampwell.restart``); after a stop the segment runs again from its
+       start. No circuit or model changes. signoff voids a run that logged
+       the stop, so those rows are "tool:" rows of the pending list and
+       ``make topcheck`` holds them from the joined segments. The test-mode
+       deck, with the RTL in Icarus, cannot go on and still stops.
      - ``make topcheck`` in ``make test`` (every DC and start-up run at every
        corner), ``make sweep``, ``make long``. The failure note on the
        modulator transient stopping with NaN records the runs and the check
@@ -189,3 +189,25 @@ lose margin or leave behaviour undefined.
      - The target is 1.2 V across every gate oxide of the switch.
      - ``switches`` prints the worst gate-oxide voltage of every device of
        the switch, held by the row ``boot_oxide``.
+   * - R9
+     - The integrators' summing nodes have no DC path. The operating point
+       that ngspice finds has the input pairs off, both integrators at VDD
+       and the quantiser metastable, and at ss_cold none is found at all.
+       Runs that start there read wrong for their first 200 clocks.
+     - S
+     - The modulator decks start from .ic lines on the summing nodes (0.1 V,
+       the level of VCMI) and on the decision. Each run is therefore a chain
+       of separate transients, because ngspice applies .ic lines again when
+       a paused transient resumes.
+     - ``dc_neg``, ``dc_zero`` and ``dc_pos`` at every corner through
+       ``make topcheck``. The failure note on the modulator decks starting
+       with both integrators at VDD has the runs.
+   * - R10
+     - The bit-path flip-flops' nodes carry under 1 fC, below ngspice's
+       default chgtol, so a long step across a quantiser decision can leave
+       a flip-flop in its other state with no clock edge. DOUT then differs
+       from the loop's decision.
+     - S
+     - chgtol 1e-16 in every deck that carries the bit path as flip-flops.
+     - ``dc_neg`` and ``dc_pos`` at ss_cold, where four false flips in 70
+       clocks were seen; the failure note on false flip-flop flips.

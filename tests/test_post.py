@@ -24,6 +24,14 @@ def write_levels(path, columns, count):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
+def decisions(values):
+    """bit and DOUT columns for write_levels: DOUT shows after rising edge k + 1
+    the bit that stood before falling edge k, which is the level in clock k."""
+    values = np.asarray(values, dtype=int).copy()
+    values[0] = 0  # the clock before the first rising edge holds the starting row
+    return {"bit": np.append(values[1:], 0), "dout": values}
+
+
 def figures(capsys):
     lines = capsys.readouterr().out.splitlines()
     return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
@@ -31,21 +39,42 @@ def figures(capsys):
 
 @pytest.mark.parametrize("full_scale", [0.5, -0.5])
 def test_ones_figures(tmp_path, capsys, full_scale):
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(full_scale, 300)}, 300)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(full_scale, 300)), 300)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", str(full_scale)]) == 0
     values = figures(capsys)
     assert values["ones_density"] == pytest.approx((1 + full_scale) / 2, abs=0.008)
     assert values["ones_error"] < 0.008
+    assert values["dout_mismatches"] == 0
+
+
+def test_ones_reads_the_bit_and_counts_dout_that_differs(tmp_path, capsys):
+    columns = decisions(first_order_bits(0.5, 300))
+    columns["dout"][[40, 41, 200]] ^= 1
+    write_levels(tmp_path / "bits.txt", columns, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 0
+    values = figures(capsys)
+    assert values["ones_error"] < 0.008 and values["dout_mismatches"] == 3
+    # the density comes from the bit, not from DOUT
+    columns["bit"][:] = 0
+    write_levels(tmp_path / "bits.txt", columns, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 0
+    values = figures(capsys)
+    assert values["ones_density"] == 0 and values["dout_mismatches"] > 100
+
+
+def test_ones_without_the_bit_fails(tmp_path):
+    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 1
 
 
 def test_ones_with_the_wrong_sign_reads_large(tmp_path, capsys):
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(0.5, 300)), 300)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "-0.5"]) == 0
     assert figures(capsys)["ones_error"] == pytest.approx(0.5, abs=0.008)
 
 
 def test_ones_on_a_short_run_fails(tmp_path):
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 200)}, 200)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(0.5, 200)), 200)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 1
 
 
@@ -55,7 +84,7 @@ def test_ones_without_a_table_fails(tmp_path):
 
 def test_ones_without_a_level_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(0.5, 300)), 300)
     assert post.main(["--folder", str(tmp_path), "ones", "--full-scale", "0.5"]) == 1
 
 
@@ -76,7 +105,7 @@ def test_testmode_figures(tmp_path, capsys):
 
 
 def test_ones_takes_the_input_from_the_sweep(tmp_path, capsys, monkeypatch):
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(-0.5, 300)}, 300)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(-0.5, 300)), 300)
     monkeypatch.setenv("SIGNOFF_FS", "-0.5")
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones"]) == 0
     assert figures(capsys)["ones_error"] < 0.008
@@ -87,7 +116,7 @@ def test_ones_takes_the_input_from_the_sweep(tmp_path, capsys, monkeypatch):
 
 def test_ones_without_an_input_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_FS", raising=False)
-    write_levels(tmp_path / "bits.txt", {"dout": first_order_bits(0.5, 300)}, 300)
+    write_levels(tmp_path / "bits.txt", decisions(first_order_bits(0.5, 300)), 300)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones"]) == 1
 
 

@@ -1,0 +1,51 @@
+# DOUT flip-flops flip with no clock edge in the simulation
+
+## 1. What was seen
+
+After the start-state fix (failure note on the modulator decks starting with
+both integrators at VDD), dc_pos at ss_cold still read low: blocks of 32
+clocks at 0.625, 0.688, 0.688, 0.75, 0.781 against 0.75. dc_neg at ss_cold
+read 0.219, 0.156, 0.219, 0.188 against 0.25.
+
+The same deck was rerun with most node voltages written (72 us, commit
+2341b7d, ss_cold, +0.5 of full scale). Over clocks 8 to 70:
+
+- D at the quantiser, and the level-shifted bit, had a ones density of
+  0.758. The loop was converting correctly, and the first integrator held
+  its expected 0.245 V.
+- DOUT had 0.694.
+
+## 2. Cause
+
+DOUT differed from the decision in 4 of 70 clocks. In each, the output
+flip-flop (sg13g2_dfrbp_1) changed state inside one time step of 1.6 ns to
+2.2 ns, with CLK high and its D input (bit_c) unchanged: once with nothing
+else switching, and three times in the step in which the quantiser decided
+and D fell. In one of these the capture flip-flop flipped too.
+
+No circuit does this. The flip-flops' inner nodes and their 3 fF loads carry
+under 1 fC, below ngspice's chgtol of 1e-14 C, so the truncation-error
+control does not see them switch. The step stays long across a quantiser
+decision, and the Newton solution for that long step can land in the
+flip-flop's other stable state, which satisfies the same equations. This is
+the mechanism of the failure note on the modulator transient stopping with
+NaN, with a wrong solution in place of a NaN one.
+
+## 3. Fix
+
+bench/bitreg.spice, which every deck with the bit path in flip-flops
+includes, sets chgtol to 1e-16 C. The same 30 us run of dc_pos at ss_cold:
+
+| chgtol | DOUT against D over the run (about 70 clocks) | Time per 4 us segment |
+|---|---|---|
+| 1e-14 (default) | 4 false flips in 70 clocks | 47 s |
+| 1e-15 | 2 false flips | 60 s |
+| 1e-16 | none | 80 s |
+
+(Segment times with eight simulations sharing the machine; they are not
+exact.) chgtol only tightens the step control, and hides no event. The
+test-mode deck, with testctl as RTL, has no flip-flops in the circuit and
+keeps the default: its 1068 clocks already take most of an hour, and
+signoff stops a run at 90 minutes. Its set-reset latch and quantiser latch
+have small nodes too, so a false flip there cannot be ruled out; none was
+looked for.
