@@ -74,9 +74,11 @@ def ones(arguments):
 
     testctl captures the bit on the falling CLK edge and moves it to DOUT on
     the next rising edge. The bit is read just before falling edges 0 to 287,
-    which DOUT shows after rising edges 1 to 288. The deck's flip-flops can
-    flip with no clock edge in the simulation (failure note on false
-    flip-flop flips), so DOUT is only compared with the bit, clock by clock.
+    which DOUT shows after rising edges 1 to 288, except the first: reset is
+    released 1.25 periods into the run, after falling edge 0. The deck's
+    flip-flops can flip with no clock edge in the simulation (failure note
+    on false flip-flop flips), so DOUT is only compared with the bit, clock
+    by clock.
     """
     table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
@@ -87,7 +89,7 @@ def ones(arguments):
     value = density.ones_density(bits)
     print(f"ones_density = {value:.6f}")
     print(f"ones_error = {abs(value - density.ideal_density(full_scale(arguments.full_scale))):.6f}")
-    print(f"dout_mismatches = {int(np.sum(bits != shown))}")
+    print(f"dout_mismatches = {int(np.sum(bits[1:] != shown[1:]))}")
     if arguments.power:
         print(f"power_uw = {supplied_power(table) * 1e6:.3f}")
 

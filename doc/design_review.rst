@@ -208,6 +208,9 @@ lose margin or leave behaviour undefined.
        a flip-flop in its other state with no clock edge. DOUT then differs
        from the loop's decision.
      - S
-     - chgtol 1e-16 in every deck that carries the bit path as flip-flops.
-     - ``dc_neg`` and ``dc_pos`` at ss_cold, where four false flips in 70
-       clocks were seen; the failure note on false flip-flop flips.
+     - The DC decks read the decision at the bit, where the capture
+       flip-flop samples it, and print ``dout_mismatches``, the clocks in
+       which DOUT differs. chgtol 1e-16 removed the flips but cost more than
+       twice the Newton iterations.
+     - ``dc_neg``, ``dc_zero`` and ``dc_pos`` at every corner; the failure
+       note on false flip-flop flips has the runs.

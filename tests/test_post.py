@@ -49,7 +49,7 @@ def test_ones_figures(tmp_path, capsys, full_scale):
 
 def test_ones_reads_the_bit_and_counts_dout_that_differs(tmp_path, capsys):
     columns = decisions(first_order_bits(0.5, 300))
-    columns["dout"][[40, 41, 200]] ^= 1
+    columns["dout"][[0, 40, 41, 200]] ^= 1  # the first clock is in reset and not compared
     write_levels(tmp_path / "bits.txt", columns, 300)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "ones", "--full-scale", "0.5"]) == 0
     values = figures(capsys)

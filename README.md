@@ -83,18 +83,28 @@ Every top-level transient can stop with "Timestep too small" after tens to
 hundreds of clocks, at any corner. A Newton attempt across a fast latch flip
 diverges, the kit's MOS model (compiled through OSDI, with no voltage
 limiting) turns the divergent iterate into NaN, and ngspice retries every
-smaller step from it. The DC and start-up decks therefore pause every 1 us of
-simulated time to write the accepted solution, and after a stop they go on
-from it with the same deck and its sources shifted in time
-(`bench/segments.spice`, `ampwell.restart`). Nothing in the circuit, its
-models or the tolerances changes, and a continued run was checked against
-the run it replaces. signoff voids every run whose log holds the stop, also
-one that went on to its end, so these rows stand in `signoff/pending` as
-"tool:" rows, and `make topcheck` (part of `make test`) holds each of them to
-its limit from signoff's own run folders. The test-mode deck runs testctl as
-RTL in Icarus, which cannot start a second simulation in the same ngspice
-process, so it cannot go on and still stops. The failure note on the
-modulator transient stopping with NaN gives the runs.
+smaller step from it. The DC, start-up, sweep and long decks therefore run
+as a chain of 4 us transients, each started from the last solution of the
+one before with the same deck and its sources shifted in time, and a
+segment that stops runs again from its start (`bench/segments.spice`,
+`ampwell.restart`). Nothing in the circuit or its models changes, and a
+continued run was checked against the run it replaces. signoff voids every
+run whose log holds the stop, also one that went on to its end, so these
+rows stand in `signoff/pending` as "tool:" rows, and `make topcheck` (part
+of `make test`) holds each of them to its limit from signoff's own run
+folders. The test-mode deck runs testctl as RTL in Icarus, which cannot
+start a second simulation in the same ngspice process, so it cannot go on
+and still stops. The failure note on the modulator transient stopping with
+NaN gives the runs.
+
+The modulator decks start from .ic lines on the integrators' summing nodes,
+which have no DC path, and on the decision; with node sets alone the
+operating point had both integrators at VDD (failure note on the modulator
+decks starting with both integrators at VDD). The DC decks read the decision
+at the bit, where the capture flip-flop samples it, because the bit-path
+flip-flops can flip with no clock edge in the simulation; they print
+dout_mismatches, the clocks in which DOUT differs (failure note on false
+flip-flop flips).
 
 `make sweep` runs the whole modulator at tt for eight DC inputs from -0.9 to
 +0.9 of full scale. Table 2 gives each ones error from the run of commit
@@ -151,7 +161,7 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| dc_neg, dc_zero, dc_pos | whole modulator, DC input at -0.5, 0 and +0.5 of full scale, 288 clocks | ones_error, ones_density, power_uw |
+| dc_neg, dc_zero, dc_pos | whole modulator, DC input at -0.5, 0 and +0.5 of full scale, 288 clocks | ones_error, ones_density (both from the bit), dout_mismatches, power_uw |
 | testmode | whole modulator, TEST high, +0.5 of full scale at the pins, 1068 clocks | code_error_lsb, abs_code_lsb |
 | startup | whole modulator, supplies ramped in 1 us | settle_us |
 | quantiser | quantiser and qlatch, wells through 5 kohm | resolve_ns, sign_errors, well_na, forward_mv |
@@ -184,7 +194,7 @@ seconds, which depend on the machine. The figures below are from one run of
 `make speed` at commit 022175e on a machine with no other simulation running.
 Per Newton iteration this machine took about 1.8 times the CPU time of the
 one that gave 1.20 s per clock for the analog deck in an earlier revision.
-These decks run in one segment and never go on from a checkpoint.
+These decks run as one transient and never go on from a checkpoint.
 
 | Deck | Newton iterations per clock | CPU seconds per clock |
 |---|---|---|

@@ -31,10 +31,11 @@ flip-flop's other stable state, which satisfies the same equations. This is
 the mechanism of the failure note on the modulator transient stopping with
 NaN, with a wrong solution in place of a NaN one.
 
-## 3. Fix
+## 3. Attempts
 
-bench/bitreg.spice, which every deck with the bit path in flip-flops
-includes, sets chgtol to 1e-16 C. The same 30 us run of dc_pos at ss_cold:
+A tighter chgtol lets the truncation-error control see the flip-flops'
+nodes. The same 30 us run of dc_pos at ss_cold (commit 2341b7d, with the
+option added to the deck):
 
 | chgtol | DOUT against D over the run (about 70 clocks) | Time per 4 us segment |
 |---|---|---|
@@ -43,9 +44,25 @@ includes, sets chgtol to 1e-16 C. The same 30 us run of dc_pos at ss_cold:
 | 1e-16 | none | 80 s |
 
 (Segment times with eight simulations sharing the machine; they are not
-exact.) chgtol only tightens the step control, and hides no event. The
-test-mode deck, with testctl as RTL, has no flip-flops in the circuit and
-keeps the default: its 1068 clocks already take most of an hour, and
-signoff stops a run at 90 minutes. Its set-reset latch and quantiser latch
-have small nodes too, so a false flip there cannot be ruled out; none was
-looked for.
+exact.) The 20-clock speed deck with the bit path (tt) counted the cost in
+Newton iterations, which repeat exactly: 20197 iterations and 3180 accepted
+points with the default, 43902 and 8889 with chgtol 1e-16. With 3e-16 that
+deck stopped at 3.55 us (it has no continuation). In the DC decks, chgtol
+1e-16 made each 4 us segment take about 90 s instead of about 32 s on the
+loaded machine, which would have put each DC run near 45 minutes.
+
+## 4. Fix
+
+The DC decks now read the loop's decision at bit, the level-shifted D that
+the capture flip-flop samples, just before each falling CLK edge. That is
+the sequence that testctl's bit path moves to DOUT one clock later, and it
+is the figure of the rows. The flip-flops stay in the decks as testctl's bit
+path and its load, with ngspice's default chgtol, and ampwell.post prints
+dout_mismatches, the number of clocks in which DOUT differs from the bit it
+should show. It gates nothing, because a false flip is the simulator's. In
+the run above the bit settled about 145 ns before each falling edge, so the
+capture has a wide setup margin there; other corners were not measured.
+
+The test-mode deck, with testctl as RTL, has no flip-flops in the circuit.
+Its set-reset latch and quantiser latch have small nodes too, so a false
+flip there cannot be ruled out; none was looked for.
