@@ -32,16 +32,22 @@ def run_deck(folder, ngspice="ngspice"):
 
 
 def iterations(log):
-    """Newton iterations, accepted and rejected time points of the transient, from rusage all."""
+    """Newton iterations, accepted and rejected time points, summed over every transient of the log.
+
+    A deck that runs as a chain of segments (bench/segments.spice) prints
+    its counts after each segment, and a segment that stopped counts too.
+    """
     found = {}
     for name, pattern in (("newton", r"Transient iterations = (\d+)"),
                           ("accepted", r"Accepted timepoints = (\d+)"),
                           ("rejected", r"Rejected timepoints = (\d+)")):
-        match = re.search(pattern, log)
-        if match is None:
+        values = [int(value) for value in re.findall(pattern, log)]
+        if not values:
             raise RuntimeError(f"the log has no line matching {pattern!r}; the deck must run 'rusage all'")
-        found[name] = int(match[1])
-    return found
+        found[name] = values
+    if len({len(values) for values in found.values()}) != 1:
+        raise RuntimeError("the log's rusage lines do not come in whole sets")
+    return {name: sum(values) for name, values in found.items()}
 
 
 def per_clock(seconds, clocks):

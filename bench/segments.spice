@@ -28,7 +28,8 @@
 * cannot pause to write a checkpoint and go on. Each segment boundary costs
 * about one second of parsing and an operating point held by the .ic lines.
 * Each segment starts at a whole multiple of 4 us, so t0 passes through
-* ngspice's variables without rounding.
+* ngspice's variables without rounding. Each segment prints its Newton
+* iterations and time points, which ampwell.speed adds up.
 
 .control
 save $keep
@@ -52,6 +53,7 @@ if tmp > $chainlen
 end
 set segend = "$&tmp"
 tran $step $segend
+rusage traniter accept rejected
 
 set going = 1
 while $going > 0
@@ -106,6 +108,7 @@ while $going > 0
     end
     set segend = "$&tmp"
     tran $step $segend
+    rusage traniter accept rejected
   end
 end
 echo "restarts = $restarts"

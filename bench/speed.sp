@@ -8,10 +8,14 @@
 
 .options method=gear
 
+* Like the DC decks, it runs as a chain of segments (bench/segments.spice),
+* because with the .ic start it stops 3.17 us in, as dc_zero does; its cost
+* counts the stopped segment and its rerun.
 .control
-save v(dout)
-tran 10n 7.8125u
-rusage all
+let tstop = 7.8125u
+set keep = ( v(dout) )
 .endc
+
+.include segments.spice
 
 .end

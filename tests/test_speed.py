@@ -44,6 +44,13 @@ def test_iterations_are_read_from_rusage():
     assert counts == {"newton": 20700, "accepted": 3400, "rejected": 1100}
 
 
+def test_iterations_of_a_chain_of_segments_add_up():
+    log = "Transient iterations = 100\nAccepted timepoints = 30\nRejected timepoints = 5\n" * 3
+    assert speed.iterations(log) == {"newton": 300, "accepted": 90, "rejected": 15}
+    with pytest.raises(RuntimeError):
+        speed.iterations(log + "Transient iterations = 100\n")
+
+
 def test_a_log_without_rusage_fails(tmp_path):
     fake = tmp_path / "ngspice"
     fake.write_text("#!/bin/sh\nexit 0\n")
