@@ -95,14 +95,14 @@ test: rtl layout pytest signoff topcheck
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, each on its own cores, and each log is
-# printed when its run has ended: the quantiser's (DRC, LVS, extraction and a
-# few short runs) on one core, the modulator's on the other seven, where the
-# 1068-clock test-mode run alone takes most of an hour.
+# Both configurations run at once and each log is printed when its run has
+# ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
+# core, the modulator's on eight, one run per core; the two share a core
+# while the quantiser's lasts.
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    case $$config in *quantiser*) cores=1;; *) cores=7;; esac; \
+	    case $$config in *quantiser*) cores=1;; *) cores=8;; esac; \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & \
 	    pids="$$pids $$!"; \

@@ -400,16 +400,21 @@ headroom row is met there. Table 4 gives the figures.
 5 Whole Modulator at the Low-Supply Crossing
 ============================================
 
-The whole modulator was run once at ff_hot with VDD at 0.85 V and VDDD at
-1.08 V, on +0.5 of full scale, with ``signoff sim signoff/ampwell.toml dc_pos
---corner ff_hot --at vdd=0.85 --at vddd=1.08 --schematic`` at commit f7f0cab
-(the quantiser from its schematic). The transient stopped once, at 69.6 us,
-and went on from its checkpoint at 69.1 us (the failure note on the
-modulator transient stopping with NaN describes the continuation). The
-figures below come from ``python3 -m ampwell.post`` on the joined segments,
-because signoff gives none for a run that went on.
+The whole modulator was run at ff_hot with VDD at 0.85 V and VDDD at 1.08 V,
+on +0.5 of full scale, with ``signoff sim signoff/ampwell.toml dc_pos
+--corner ff_hot --at vdd=0.85 --at vddd=1.08 --schematic`` (the quantiser
+from its schematic). The first run, at commit f7f0cab, gave a ones error of
+0.036 (density 0.714), which missed its row. It started from an operating
+point with both integrators at VDD, and read the bitstream at DOUT, where
+the simulated flip-flops can flip with no clock edge (the failure notes on
+the modulator decks starting with both integrators at VDD and on false
+flip-flop flips). The run of commit dbb7a68 starts the integrators from .ic
+lines and reads the decision at the bit. Its transient stopped once, 0.38 us
+in, and its first segment ran again. The figures below come from
+``python3 -m ampwell.post`` (commit c57fd3f) on the joined segments,
+because signoff gives none for a run that stopped and went on.
 
-.. list-table:: Table 5. dc_pos at ff_hot, VDD 0.85 V, VDDD 1.08 V, schematic
+.. list-table:: Table 5. dc_pos at ff_hot, VDD 0.85 V, VDDD 1.08 V, schematic, commit dbb7a68
    :header-rows: 1
    :widths: 40 30 30
 
@@ -418,17 +423,15 @@ because signoff gives none for a run that went on.
      - Value
    * - dc_pos.ones_error
      - at most 0.02
-     - **0.036**
+     - 0.00030
    * - dc_pos.ones_density
      - 0.75 ideal
-     - 0.714
+     - 0.7497
+   * - dc_pos.dout_mismatches
+     - none (the simulator's flips, counted)
+     - 8 of 287 clocks
    * - dc_pos.power_uw
      - at most 250 uW (row at tt)
-     - 117.9
+     - 117.6
 
-The ones error misses its row. The density stays between 0.69 and 0.75 in
-every block of 32 clocks from the start of the window, so the miss is not
-an effect of the continuation at clock 177. The first integrator's outputs
-sit at 0.54 V and 0.31 V at the checkpoints, against a common mode of
-0.425 V. The cause has not been found, and the case stands in the pending
-list.
+The ones error meets its row at this crossing.

@@ -39,29 +39,31 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 ## 2 Results
 
-Table 1 gives the figures with the run that made each. Figures marked (c)
-come from `make test` on commit 2e090b7 in a fresh clone (.ci/run); its DC
-figures are those of `make topcheck`, read from the joined segments of
-signoff's own runs, with the extracted quantiser and every other block from
-its schematic. That run was ended by hand after its DC runs, before the
-start-up and block benches, because it would have run past the time left.
-Figures marked (a) come from `signoff sim` of ota_loop and ota_offset (30
-samples) at commit 45878c9, schematic, and (b) from `signoff sim` of one
-bench at one corner at commit f7f0cab. The quantiser's own figures come from
-`make test` on commit 7eb37f9 in a fresh clone (SIGNOFF PASS on
-`signoff/quantiser.toml`, extracted layout). Figures marked "earlier run"
-come from the sign-off run of commit da4585d. A single bench reruns with
-`make BENCH CORNER=...`.
+Table 1 gives the figures with the run that made each. Figures marked (d)
+come from `signoff sim signoff/ampwell.toml BENCH --corner C` at commit
+dbb7a68, one run folder per run, with the extracted quantiser and every
+other block from its schematic; the DC and start-up figures were read from
+the joined segments by `python3 -m ampwell.post` of commit c57fd3f, because
+signoff gives none for a run that stopped and went on. The ones density is
+that of the bit that the capture flip-flop samples (see below). (e) is
+`signoff sim ... testmode --corner tt` at commit 4aae074. Figures marked (a)
+come from `signoff sim` of ota_loop and ota_offset (30 samples) at commit
+45878c9, schematic. The quantiser's own figures come from `make test` on
+commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
+extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
+step, which moved trip points by one search step at most (the CI-time
+failure note). Figures marked "earlier run" come from the sign-off run of
+commit da4585d. A single bench reruns with `make BENCH CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (c, 5 restarts) | operating point fails (pending) | **0.0476** (c, 1 restart, pending) | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0.0187 (c, 1 restart) | operating point fails (pending) | 0.0145 (c, 1 restart) | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.0040 (c, 3 restarts) | 0.00097 (c, 5 restarts) | 0.0062 (c, 3 restarts) | `make dc_pos` |
-| Power from every supply, reference and bias source | at most 250 uW | 121.7 uW (c) | | | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | stops (pending) | | | `make testmode` |
-| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stops (pending) | | | `make testmode` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (earlier run) | 2.69 us (b, 1 restart) | 0.35 us (earlier run) | `make startup` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (d, 1 restart) | 0.000000 (d, 6 restarts) | 0.00030 (d, 2 restarts) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0.000000 (d, 2 restarts) | 0.000000 (d, 3 restarts) | 0.000000 (d) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (d, 1 restart) | 0.00012 (d) | 0.00036 (d, 1 restart) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 121.2 uW (d) | 110.0 uW (d) | 144.0 uW (d) | `make dc_zero` |
+| Test-mode code against the bits it counted | 0 LSB | stopped at 37.9 us (e, pending) | | | `make testmode` |
+| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stopped at 37.9 us (e, pending) | | | `make testmode` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d, 2 restarts) | 2.69 us (d) | 0.35 us (d) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
 | Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV | 5.61 mV | 6.05 mV | `make qoffset` |
@@ -104,7 +106,9 @@ decks starting with both integrators at VDD). The DC decks read the decision
 at the bit, where the capture flip-flop samples it, because the bit-path
 flip-flops can flip with no clock edge in the simulation; they print
 dout_mismatches, the clocks in which DOUT differs (failure note on false
-flip-flop flips).
+flip-flop flips). In the runs (d) DOUT differed in 0 to 11 of 287 clocks,
+most at ss_cold, where VDDD is 1.08 V; the four that were read one by one
+were flips with no clock edge.
 
 `make sweep` runs the whole modulator at tt for eight DC inputs from -0.9 to
 +0.9 of full scale. Table 2 gives each ones error from the run of commit
@@ -191,19 +195,28 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 `make speed` runs three 20-clock decks of the whole modulator at zero input
 at tt and prints Newton iterations per clock, which repeat exactly, with CPU
 seconds, which depend on the machine. The figures below are from one run of
-`make speed` at commit 022175e on a machine with no other simulation running.
-Per Newton iteration this machine took about 1.8 times the CPU time of the
-one that gave 1.20 s per clock for the analog deck in an earlier revision.
-These decks run as one transient and never go on from a checkpoint.
+the decks of commit 7f5298f (`make speed`, the speed and speed_rtl decks
+rerun by hand after the speed deck first stopped), on this machine with
+about eight other simulations running, so the CPU seconds read high. Per
+Newton iteration this machine took about 1.8 times the CPU time of the one
+that gave 1.20 s per clock for the analog deck in an earlier revision.
 
-| Deck | Newton iterations per clock | CPU seconds per clock |
-|---|---|---|
-| speed_analog, analog blocks alone | 905 | 2.22 |
-| speed, with testctl's bit path as kit flip-flops | 1010 | 2.73 |
-| speed_rtl, with testctl as RTL through d_cosim | 1628 | 3.28 |
+| Deck | Newton iterations per clock | Accepted points | CPU seconds per clock |
+|---|---|---|---|
+| speed_analog, analog blocks alone, one transient | 915.5 | 3164 | 2.73 |
+| speed, with testctl's bit path as kit flip-flops, as a chain of segments | 2002.5 | 4789 | 5.82 |
+| speed_rtl, with testctl as RTL through d_cosim, one transient | 1654.2 | 6446 | 4.51 |
+
+With the .ic start the speed deck stops 3.17 us in, as dc_zero does at tt,
+so it runs as a chain of segments like the DC decks, and its count holds the
+stopped first segment, with the iterations spent on the time point where it
+stopped, and the segment's rerun. Before the .ic start it ran through in one
+transient at 1010 Newton iterations per clock (commit 022175e). The decks
+with testctl as RTL take about twice the accepted points of the analog deck,
+because any XSPICE device does that (the CI-time failure note).
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
-deck, which the deck with the bit path misses. The clock generator costs
-about a third of the time, and a study of cheaper clock generators found
-none that keeps every figure of its timing table (the clock generator
-simulation-cost note in `doc/failures`).
+deck, which every deck misses. The clock generator costs about a third of
+the time, and a study of cheaper clock generators found none that keeps
+every figure of its timing table (the clock generator simulation-cost note
+in `doc/failures`).

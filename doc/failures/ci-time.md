@@ -74,8 +74,11 @@ trap was not run over the corners and the rows.
   ss_cold`, commit 2341b7d) moved its trip points by at most 0.025 mV, one
   search step, and its resolve times by at most 0.13 ns.
 - `make signoff` runs both configurations at once: the quantiser's on one
-  core and the modulator's on seven.
+  core and the modulator's on eight.
 
-The test-mode deck still takes most of an hour, so CI stays over 45
-minutes. The closing note of the corners issue gives the time of the CI run
-that ended it.
+The test-mode deck would still take most of an hour if it ran to its end.
+With the .ic start of commit 2341b7d it stopped at 37.9 us (`signoff sim`
+at commit 4aae074), after about 9 minutes, so at present it does not set the
+length of CI; the DC runs, about 20 minutes each, do. That is a consequence
+of the stop, not a fix of the deck's cost. The closing note of the corners
+issue gives the time of the CI run that ended it.

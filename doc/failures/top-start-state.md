@@ -55,15 +55,19 @@ operating point, against about 30 s for the segment.
 
 ## 4. Result
 
-`signoff sim signoff/ampwell.toml BENCH --corner C` at commit 2341b7d,
-schematic with the extracted quantiser, figures from the joined segments:
+`signoff sim signoff/ampwell.toml BENCH --corner C`, schematic with the
+extracted quantiser, figures from the joined segments. The middle column is
+the .ic start at commit 2341b7d, still read at DOUT; the last is commit
+dbb7a68, which reads the decision at the bit (failure note on false
+flip-flop flips), read by `ampwell.post` of commit c57fd3f.
 
-| Run | Before (sign-off run of 2e090b7) | After |
-|---|---|---|
-| dc_zero tt | 0.0187 | 0.0055 (2 restarts) |
-| dc_neg ff_hot | 0.0476 | 0.0059 (2 restarts) |
-| dc_zero ss_cold | did not start | 0.0027 (3 restarts) |
+| Run | Sign-off run of 2e090b7 | .ic start, DOUT | .ic start, bit |
+|---|---|---|---|
+| dc_zero tt | 0.0187 | 0.0055 | 0.000000 |
+| dc_neg ff_hot | 0.0476 | 0.0059 | 0.00030 |
+| dc_zero ss_cold | did not start | 0.0027 | 0.000000 |
+| dc_neg ss_cold | did not start | not run to its end | 0.000000 |
 
-At ss_cold, dc_pos and dc_neg still read low through DOUT. That was the
-bit-path flip-flops flipping falsely, not the loop (failure note on false
-flip-flop flips). The runs with that fix are in the README.
+At ss_cold, dc_pos and dc_neg read low through DOUT in the middle column's
+runs, while D had the right density; that was the bit-path flip-flops
+flipping falsely, not the loop.

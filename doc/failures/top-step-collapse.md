@@ -179,3 +179,14 @@ holds each figure to its row's limit. It runs in `make test`.
   the wrapper was dropped and ampwell.restart refuses a deck with d_cosim.
   The test-mode deck still stops. `make long` has not been run to its end
   with the continuation.
+
+## 7. Later change: every segment a transient of its own
+
+Since commit 2341b7d the modulator decks start from .ic lines on the
+integrators' summing nodes (failure note on the modulator decks starting
+with both integrators at VDD). ngspice applies .ic lines again whenever a
+paused transient resumes, so the first segment can no longer pause every
+1 us. Every run is now a chain of 4 us transients, each started from the
+last solution of the one before, and a segment that stops runs again from
+its start with half the largest step; the first segment runs again from the
+deck's own starting state. The continuation itself is the one of section 5.
