@@ -111,17 +111,19 @@ most at ss_cold, where VDDD is 1.08 V; the four that were read one by one
 were flips with no clock edge.
 
 `make sweep` runs the whole modulator at tt for eight DC inputs from -0.9 to
-+0.9 of full scale. Table 2 gives each ones error from the run of commit
-f7f0cab (extracted quantiser, other blocks schematic), in which every run
-reached its end. Beyond about 0.6 of full scale the error exceeds the 0.02
-that the rows hold at 0 and +/-0.5, with the density drawn towards 0.5, and
-at -0.9 the loop is overloaded. The cause is open in `signoff/pending`.
++0.9 of full scale. Table 2 gives each ones error from `signoff sim
+signoff/ampwell.toml sweep --corner tt --at fs=...` on the decks of commit
+dbb7a68 (extracted quantiser, other blocks schematic), read from the joined
+segments by `ampwell.post` of commit c57fd3f; every run reached its end. The
+run of commit f7f0cab, which started from an operating point with both
+integrators at VDD and read DOUT, gave errors up to 0.041.
 
 | Input, of full scale | -0.9 | -0.643 | -0.386 | -0.129 | 0.129 | 0.386 | 0.643 | 0.9 |
 |---|---|---|---|---|---|---|---|---|
-| Ones density | 0.0086 | 0.1455 | 0.2937 | 0.4368 | 0.5598 | 0.6914 | 0.7886 | 0.9497 |
-| Ones error | 0.041 | 0.033 | 0.013 | 0.0013 | 0.0047 | 0.0016 | 0.033 | 0.0003 |
-| Restarts from a checkpoint | 1 | 4 | 1 | 6 | 1 | 4 | 1 | 0 |
+| Ones density | 0.0503 | 0.1787 | 0.3072 | 0.4356 | 0.5644 | 0.6928 | 0.8213 | 0.9497 |
+| Ones error | 0.00033 | 0.00016 | 0.00017 | 0.00012 | 0.00012 | 0.00017 | 0.00016 | 0.00027 |
+| Segments that stopped and ran again | 0 | 1 | 2 | 3 | 3 | 0 | 0 | 0 |
+| Clocks in which DOUT differs | 1 | 1 | 1 | 2 | 1 | 3 | 2 | 0 |
 
 The power figure is the average over the 256 weighted clocks of every bench
 source: VDD (which also feeds the 10 uA bias source), VDDD, VCM, VREFP,
