@@ -109,6 +109,14 @@ Vln0   ln0_force 0 {vcm + 0.25 - dv}
 Viln0  ln0_force ln0 0
 Xdac0  d0 db0 p2d vrefp vrefn lp0 ln0 vdd vss dacsw
 
+* Starting state: each Cs1 plate sees only its capacitor and switches that
+* are off at t = 0 (ck and p2d low), so it has no DC path. With the plates
+* left to the operating point, gmin and source stepping failed at ss_cold
+* and only ngspice's transient fallback converged. They start at VCM; the
+* first phase 2 (from 6 ns) takes them to their references, long before the
+* first sampling phase (from 195 ns) and every measurement.
+.ic v(plate_high)={vcm} v(plate_low)={vcm} v(plate_testp)={vcm} v(plate_testn)={vcm}
+
 .options method=gear reltol=1e-4
 
 .control

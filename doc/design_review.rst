@@ -201,7 +201,9 @@ lose margin or leave behaviour undefined.
        a paused transient resumes.
      - ``dc_neg``, ``dc_zero`` and ``dc_pos`` at every corner through
        ``make topcheck``. The failure note on the modulator decks starting
-       with both integrators at VDD has the runs.
+       with both integrators at VDD has the runs. The switches bench starts
+       its floating Cs1 plates from .ic lines in the same way, so its
+       operating point no longer needs ngspice's transient fallback.
    * - R10
      - The bit-path flip-flops' nodes carry under 1 fC, below ngspice's
        default chgtol, so a long step across a quantiser decision can leave
