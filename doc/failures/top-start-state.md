@@ -80,6 +80,6 @@ failed. Its four Cs1 plates float at t = 0, with ck and p2d low. Without the
 reference-switch blocks the direct Newton iteration converged. With .ic
 lines at VCM on the four plates, it converged directly at all three corners
 (`signoff sim ... switches` at commit bf7fecf plus that change), and the
-bench's figures were unchanged to the printed digits: on-resistances
+bench's figures were unchanged to four significant digits: on-resistances
 0.295 / 0.194 / 0.158 kohm and 2.10 / 1.10 / 0.655 kohm, and oxide
 0.873 / 0.951 / 1.013 V at ss_cold / tt / ff_hot.
