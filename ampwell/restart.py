@@ -165,18 +165,28 @@ def start(folder):
     (folder / SEGMENTS).write_text("0 0.0\n")
 
 
+def reloadable_deck(folder, deck_name):
+    """The run's deck, refused if it cannot be loaded a second time in one ngspice process."""
+    deck = (folder / deck_name).read_text()
+    if "d_cosim" in deck:
+        raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
+    return deck
+
+
+def append_segment(folder, index, t0):
+    with open(folder / SEGMENTS, "a") as handle:
+        handle.write(f"{index} {t0!r}\n")
+
+
 def first_again(folder, deck_name):
     """Write the deck that runs the first segment again from the deck's own starting state."""
     segments = read_segments(folder / SEGMENTS)
     if any(t0 != 0 for _, t0 in segments):
         raise RestartError("the first segment cannot be run again after a later one has started")
-    deck = (folder / deck_name).read_text()
-    if "d_cosim" in deck:
-        raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
+    deck = reloadable_deck(folder, deck_name)
     (folder / START).write_text(start_deck(deck))
     index = len(segments)
-    with open(folder / SEGMENTS, "a") as handle:
-        handle.write(f"{index} 0.0\n")
+    append_segment(folder, index, 0.0)
     print(f"restart {index} at t0 = 0 from the deck's starting state")
 
 
@@ -187,14 +197,11 @@ def next_segment(folder, deck_name, t0):
     if t0 < segments[-1][1]:
         raise RestartError(f"t0 {t0} lies before the start of the last segment, {segments[-1][1]}")
     index = len(segments)
-    deck = (folder / deck_name).read_text()
-    if "d_cosim" in deck:
-        raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
+    deck = reloadable_deck(folder, deck_name)
     ic_file = f"checkpoint{index}.ic"
     (folder / ic_file).write_text(format_ic(nodes))
     (folder / RESTART).write_text(restart_deck(deck, t0, ic_file))
-    with open(folder / SEGMENTS, "a") as handle:
-        handle.write(f"{index} {t0!r}\n")
+    append_segment(folder, index, t0)
     print(f"restart {index} at t0 = {t0:.6e} s (checkpoint at {local:.6e} s of its segment) from {len(nodes)} node voltages")
 
 
