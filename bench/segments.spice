@@ -47,16 +47,18 @@ set retries   = 0
 set t0        = 0
 set step      = 1e-8
 set stopat    = "$&tstop"
-let tmp = $stopat
-if tmp > $chainlen
-  let tmp = $chainlen
-end
-set segend = "$&tmp"
-tran $step $segend
-rusage traniter accept rejected
 
 set going = 1
 while $going > 0
+  * run the present segment, at most chainlen long
+  let tmp = $stopat - $t0
+  if tmp > $chainlen
+    let tmp = $chainlen
+  end
+  set segend = "$&tmp"
+  tran $step $segend
+  rusage traniter accept rejected
+
   let tl = time[length(time) - 1]
   let global = $t0 + tl
   wrdata seg$segment $keep
@@ -87,6 +89,8 @@ while $going > 0
       set going = 0
     end
   end
+
+  * load the deck of the next segment
   if $going > 0
     let tmp = $segment + 1
     set segment = "$&tmp"
@@ -102,13 +106,6 @@ while $going > 0
       destroy all
       source start.sp
     end
-    let tmp = $stopat - $t0
-    if tmp > $chainlen
-      let tmp = $chainlen
-    end
-    set segend = "$&tmp"
-    tran $step $segend
-    rusage traniter accept rejected
   end
 end
 echo "restarts = $restarts"
