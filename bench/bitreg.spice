@@ -17,6 +17,7 @@ XOUT   dout   dout_n clk  bit_c rst_n vddd 0  sg13g2_dfrbp_1
 * clock edge (failure note on false flip-flop flips). The DC decks therefore
 * read the decision at bit, where the capture flip-flop samples it, and count
 * the clocks in which DOUT differs from it.
+
 * reset is asserted and CLK is high at the operating point
 .nodeset v(clk_n)=0 v(bit_c)=0 v(bit_cn)={vddd} v(dout)=0 v(dout_n)={vddd}
 

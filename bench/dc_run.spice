@@ -8,7 +8,8 @@
 * is set, and scales its smallest step from it. 10 ns lies above the
 * circuit's own steps; 100 ns stopped runs with "Timestep too small".
 * ampwell.post joins the segments' tables, takes the bit for the ones
-* density, compares DOUT with it and averages the power from every source over whole cycles.
+* density, compares DOUT with it and averages the power from every source
+* over whole cycles.
 
 .control
 let tstop = 113.1u
