@@ -22,6 +22,9 @@ all: rtl layout
 
 include layout/layout.mk
 include bench/crossings.mk
+include model/model.mk
+include rtl/logic.mk
+include flow/flow.mk
 
 # ------------------------------------------------------------------------------
 # Logic
