@@ -100,12 +100,12 @@ pytest:
 
 # Both configurations run at once and each log is printed when its run has
 # ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
-# core, the modulator's on eight, one run per core; the two share a core
+# core, the modulator's on every core, one run per core; the two share a core
 # while the quantiser's lasts.
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    case $$config in *quantiser*) cores=1;; *) cores=8;; esac; \
+	    case $$config in *quantiser*) cores=1;; *) cores=$$(nproc);; esac; \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & \
 	    pids="$$pids $$!"; \

@@ -119,11 +119,10 @@ while $n < $&steps
   alterparam s3 = $neg
   alterparam s4 = $&mid_b
   reset
-  * 2 ns largest step: each test reads only the sign of the decision at a
-  * fixed time. Twelve samples at ss_cold and ff_hot gave the same offsets as
-  * a 0.2 ns step, except one that moved by one search step (0.05 mV), at a
-  * fifth of the Newton iterations (failure note on CI time).
-  tran 2n 1757n
+  * 10 ns largest step: each test reads only the sign of the decision at a
+  * fixed time, and the steps are set by the decisions themselves, not by the
+  * quiet reset phases between them (failure note on CI time).
+  tran 2n 1757n 0 10n
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9

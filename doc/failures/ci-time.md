@@ -82,3 +82,28 @@ at commit 4aae074), after about 9 minutes, so at present it does not set the
 length of CI; the DC runs, about 20 minutes each, do. That is a consequence
 of the stop, not a fix of the deck's cost. The closing note of the corners
 issue gives the time of the CI run that ended it.
+
+## 5. CI on two cores
+
+CI's limit is 120 minutes, and a machine may have only 2 cores, so the whole
+run must stay under 200 CPU-minutes. `.ci/run` prints the core count and
+the user and system CPU time of everything that `make test` waited for.
+Two benches spent time that their figures do not need.
+
+- The offset search of qoffset ran with a 2 ns largest step, so most of its
+  time points lay in the quiet reset phases between decisions. A 10 ns
+  largest step leaves the decisions to the step control. One sample at tt
+  (seed 1, the deck that signoff wrote, rerun with `rusage traniter` after
+  each transient) took 28214 Newton iterations over its 12 transients
+  instead of 43399. The 30 samples at tt (`signoff sim signoff/ampwell.toml
+  qoffset --corner tt --samples 30 -j 2`, extracted quantiser) took 8.0
+  user CPU-minutes instead of 11.9 and gave a sigma of 5.805 mV instead of
+  5.803 mV. Every sample's offset stayed the same or moved by one search
+  step (0.049 mV), four of the 30.
+- signoff/quantiser.toml holds only the resolve row, but ran the whole
+  quantiser bench, with its sign, well current and junction runs. Its
+  bench is now bench/quantiser_resolve.sp, the trip search and the resolve
+  run alone, which bench/quantiser.sp includes as well. At tt the three
+  resolve runs gave the same trip points and resolve times to the last
+  digit (51.226, 48.294 and 47.296 ns) at 38.5 CPU-seconds a run instead
+  of 64.
