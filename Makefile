@@ -15,7 +15,7 @@ SAMPLED       := qoffset ota_offset
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
-.PHONY: all rtl demo test pytest signoff topcheck speed sweep long pending clean \
+.PHONY: all rtl demo test pytest signoff topcheck speed sweep long dout pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
 all: rtl layout
@@ -87,6 +87,24 @@ long: rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	    echo "$$corner:"; grep -h "^restarts = " build/long/$$corner/spec/long/$$corner/run.log || true; \
 	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner reach --end 1600e-6 || status=1; \
+	done; exit $$status
+
+# DOUT, the bit and the set-reset latch held to the quantiser's decision, at
+# the charge tolerance of bench/dout.sp: one run per corner, all three at
+# once, each at the input of one DC bench. signoff voids a run that went on
+# from a checkpoint, so the counts are read from the joined segments.
+DOUT_RUNS := ss_cold:-0.5 tt:0 ff_hot:0.5
+
+dout: rtl layout
+	@pids=""; for run in $(DOUT_RUNS); do \
+	    corner=$${run%%:*}; fs=$${run#*:}; \
+	    $(SIGNOFF) sim $(CONFIG) dout --corner $$corner --at fs=$$fs -j 1 --out build/dout/$$corner > build/dout-$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || true; done; status=0; \
+	for run in $(DOUT_RUNS); do \
+	    corner=$${run%%:*}; fs=$${run#*:}; folder=$$(echo build/dout/$$corner/spec/dout/$${corner}_fs_*); \
+	    echo "$$corner, fs = $$fs:"; grep -h "^restarts = " $$folder/run.log || true; \
+	    $(PYTHON) -m ampwell.post --folder $$folder --high $$(case $$corner in ss_cold) echo 1.08;; ff_hot) echo 1.32;; *) echo 1.2;; esac) held --full-scale $$fs || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -94,6 +94,34 @@ def ones(arguments):
         print(f"power_uw = {supplied_power(table) * 1e6:.3f}")
 
 
+def held(arguments):
+    """DOUT, the bit and the set-reset latch, each held to the quantiser's decision.
+
+    The quantiser decides while CLK is high and its winning output is high
+    at the end of that window, just before the falling edge, where the
+    capture flip-flop samples the bit. The latch's D must then agree with
+    the sign of setp - setn, the bit with D, and DOUT, one rising edge
+    later, with the bit. A decision under half the supply at that time is
+    counted as undecided. The ones error is read at DOUT.
+    """
+    table = run_table(arguments.folder, arguments.table)
+    time = waveform.column(table, "time")
+    count = density.SETTLE + density.WINDOW
+    high = high_level(arguments.high)
+    before = waveform.before_falling_edges(count)
+    supply = waveform.levels(time, waveform.column(table, "v(vdd)"), before)
+    decided = waveform.levels(time, waveform.column(table, "v(xdut.setp)") - waveform.column(table, "v(xdut.setn)"), before)
+    latch = (waveform.levels(time, waveform.column(table, "v(xdut.d)"), before) > supply / 2).astype(int)
+    bits = waveform.logic(time, waveform.column(table, "v(bit)"), before, high)
+    shown = waveform.logic(time, waveform.column(table, "v(dout)"), waveform.after_rising_edges(count), high)
+    print(f"undecided = {int(np.sum(np.abs(decided) < supply / 2))}")
+    print(f"latch_mismatches = {int(np.sum(latch != (decided > 0)))}")
+    print(f"bit_mismatches = {int(np.sum(bits != latch))}")
+    print(f"dout_mismatches = {int(np.sum(bits[1:] != shown[1:]))}")
+    error = abs(density.ones_density(shown) - density.ideal_density(full_scale(arguments.full_scale)))
+    print(f"dout_ones_error = {error:.6f}")
+
+
 # -----------------------------------------------------------------------------
 # Test-mode code
 # -----------------------------------------------------------------------------
@@ -164,6 +192,10 @@ def main(argv=None):
     one.add_argument("--table", default="bits.txt")
     one.add_argument("--power", action="store_true", help="also the power from every source over the 256 weighted clocks")
     one.set_defaults(run=ones)
+    hold = commands.add_parser("held", help="DOUT, the bit and the set-reset latch against the quantiser's decision")
+    hold.add_argument("--full-scale", type=float, help="DC input in units of full scale (default: $SIGNOFF_FS)")
+    hold.add_argument("--table", default="bits.txt")
+    hold.set_defaults(run=held)
     test = commands.add_parser("testmode", help="shifted-out code against the counted bits")
     test.add_argument("--table", default="test.txt")
     test.add_argument("--reset-edge", type=int, default=2, help="first rising CLK edge with RST_N high")

@@ -142,3 +142,64 @@ def test_testmode_reports_a_code_that_differs(tmp_path, capsys):
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "testmode"]) == 0
     values = figures(capsys)
     assert values["code_lsb"] == 512 and values["counted_lsb"] == 1024 and values["code_error_lsb"] == 512
+
+
+# -----------------------------------------------------------------------------
+# DOUT, bit and latch held to the decision
+# -----------------------------------------------------------------------------
+
+def held_columns(values):
+    """bit, DOUT, the quantiser's outputs and the latch, all agreeing."""
+    columns = decisions(values)
+    columns["xdut.setp"] = columns["bit"].copy()
+    columns["xdut.setn"] = 1 - columns["bit"]
+    columns["xdut.d"] = columns["bit"].copy()
+    columns["vdd"] = np.ones_like(columns["bit"])
+    return columns
+
+
+def held_figures(tmp_path, capsys, columns, full_scale=0.5):
+    write_levels(tmp_path / "bits.txt", columns, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "held", "--full-scale", str(full_scale)]) == 0
+    return figures(capsys)
+
+
+@pytest.mark.parametrize("full_scale", [0.5, -0.5])
+def test_held_agrees_everywhere(tmp_path, capsys, full_scale):
+    values = held_figures(tmp_path, capsys, held_columns(first_order_bits(full_scale, 300)), full_scale)
+    assert values == {"undecided": 0, "latch_mismatches": 0, "bit_mismatches": 0, "dout_mismatches": 0,
+                      "dout_ones_error": pytest.approx(0, abs=0.008)}
+
+
+def test_held_counts_each_stage_that_differs(tmp_path, capsys):
+    columns = held_columns(first_order_bits(0.5, 300))
+    columns["xdut.d"][[10, 20]] ^= 1           # the latch against the quantiser, and the bit against the latch
+    columns["bit"][30] ^= 1                    # the bit alone, which DOUT then differs from as well
+    columns["dout"][[50, 60, 70]] ^= 1         # DOUT alone
+    values = held_figures(tmp_path, capsys, columns)
+    assert values["latch_mismatches"] == 2
+    assert values["bit_mismatches"] == 3
+    assert values["dout_mismatches"] == 4
+
+
+def test_held_counts_an_undecided_quantiser(tmp_path, capsys):
+    columns = held_columns(first_order_bits(0.5, 300)).copy()
+    for name in ("xdut.setp", "xdut.setn"):
+        columns[name] = columns[name].astype(float)
+        columns[name][100] = 0.3
+    values = held_figures(tmp_path, capsys, columns)
+    assert values["undecided"] == 1
+
+
+def test_held_reads_the_ones_error_at_dout(tmp_path, capsys):
+    columns = held_columns(first_order_bits(0.5, 300))
+    assert held_figures(tmp_path, capsys, columns, -0.5)["dout_ones_error"] == pytest.approx(0.5, abs=0.008)
+    columns["dout"][:] = 0
+    assert held_figures(tmp_path, capsys, columns)["dout_ones_error"] == pytest.approx(0.75, abs=0.008)
+
+
+def test_held_without_the_latch_fails(tmp_path):
+    columns = held_columns(first_order_bits(0.5, 300))
+    del columns["xdut.d"]
+    write_levels(tmp_path / "bits.txt", columns, 300)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "held", "--full-scale", "0.5"]) == 1
