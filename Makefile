@@ -49,12 +49,18 @@ $(BLOCK_BENCHES): layout
 $(SAMPLED): layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 30
 
-# The figures are printed again from the joined segments, because signoff
-# gives none for a run that continued from a checkpoint; the post command
-# decides the target's outcome.
+# signoff gives no figures for a run that stopped and went on from a
+# checkpoint, so its report goes to a log and the figures are read from the
+# joined segments. The post command decides the outcome: it fails only when
+# the run did not reach its end.
+DEMO_RUN := build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt
+
 demo: rtl layout
-	-$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt
-	$(PYTHON) -m ampwell.post --folder build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt --high 1.2 ones --full-scale 0.5 --power
+	@echo "Simulating the whole modulator at tt on +0.5 of full scale, 288 clocks (about 10 CPU-minutes)"
+	@$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt > build/demo.log 2>&1 || true
+	@restarts=$$(sed -n 's/^restarts = //p' $(DEMO_RUN)/run.log); \
+	echo "$${restarts:-no} segments of 4 us stopped and ran again from their checkpoints; the figures below come from the joined segments (signoff's report: build/demo.log)"
+	@$(PYTHON) -m ampwell.post --folder $(DEMO_RUN) --high 1.2 ones --full-scale 0.5 --power
 
 # Each speed deck is rerun alone by ampwell.speed, one at a time, so that its
 # CPU time is not shared with another simulation.
