@@ -19,7 +19,8 @@ module testctl (
     // ---------------------------------------------------------------------------
 
     // The two synchroniser clocks are part of the 32 settling clocks, so the
-    // count starts on the 33rd rising edge after TEST rises.
+    // first counted bit is that of clock 33 after TEST rises, counted on the
+    // 34th rising edge.
     localparam int SettleEdges = 30;
     localparam int CountEdges  = 1024;
     localparam int CodeBits    = 12;
@@ -102,7 +103,7 @@ module testctl (
                 end
 
                 Settle: begin
-                    if (edges == SettleEdges - 1) begin
+                    if (edges == 11'(SettleEdges - 1)) begin
                         state <= Count;
                         edges <= '0;
                     end else begin
@@ -112,7 +113,7 @@ module testctl (
 
                 Count: begin
                     total <= total_next;
-                    if (edges == CountEdges - 1) begin
+                    if (edges == 11'(CountEdges - 1)) begin
                         state <= Shift;
                         edges <= '0;
                         code  <= {total_next[CodeBits-2:0], 1'b0};
@@ -124,7 +125,7 @@ module testctl (
                 end
 
                 Shift: begin
-                    if (edges == CodeBits - 1) begin
+                    if (edges == 11'(CodeBits - 1)) begin
                         state <= Done;
                         sdo   <= 1'b0;
                         tdone <= 1'b0;
