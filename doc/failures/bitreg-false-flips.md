@@ -66,3 +66,25 @@ capture has a wide setup margin there; other corners were not measured.
 The test-mode deck, with testctl as RTL, has no flip-flops in the circuit.
 Its set-reset latch and quantiser latch have small nodes too, so a false
 flip there cannot be ruled out; none was looked for.
+
+## 5. DOUT at the fine tolerance
+
+`make dout` runs bench/dout.sp, the DC deck with chgtol 1e-16, once at each
+corner at the input of one DC bench, and holds each stage to the quantiser's
+decision just before each falling CLK edge: the set-reset latch's D against
+the sign of setp - setn, the bit against D, and DOUT, one clock later,
+against the bit. In the runs of commit 9ea19c0 (`make dout`, extracted
+quantiser, other blocks schematic, read from the joined segments) every
+count was 0:
+
+| Run | Restarts | Undecided | Latch | Bit | DOUT | Ones error at DOUT | Newton iterations |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| dc_neg input, ss_cold | 2 | 0 | 0 | 0 | 0 | 0.000000 | 733452 |
+| dc_zero input, tt | 1 | 0 | 0 | 0 | 0 | 0.000000 | 680143 |
+| dc_pos input, ff_hot | 0 | 0 | 0 | 0 | 0 | 0.000484 | 612103 |
+
+So with the flip-flops' nodes under the truncation-error control, DOUT
+carries the decision in every clock, and neither the set-reset latch nor the
+level shifter flipped on its own. The mismatches of the DC decks at the
+default tolerance are the simulator's. The three runs took 85 CPU-minutes
+together, on a machine shared with about five other simulations.
