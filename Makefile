@@ -30,11 +30,23 @@ include flow/flow.mk
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/testctl.vvp
+SEGMENT_SOURCES := bench/testctl_segment.v rtl/testctl.sv bench/testctl_segment.cpp
+SEGMENT_OBJECTS := verilator_shim.o verilated.o verilated_threads.o testctl_segment.o Vlng__ALL.a
+
+rtl: build/rtl/testctl.vvp build/rtl/testctl_segment.so
 
 build/rtl/testctl.vvp: rtl/testctl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# testctl in its segment wrapper, through Verilator for d_cosim. vlnggen
+# links only its own objects, so the library is linked again with the
+# wrapper's register file.
+build/rtl/testctl_segment.so: $(SEGMENT_SOURCES)
+	rm -rf $(@D)/testctl_segment_obj_dir $@
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -Wall -j 2 --top-module testctl_segment $(addprefix $(CURDIR)/,$(SEGMENT_SOURCES))
+	cd $(@D)/testctl_segment_obj_dir && g++ --shared $(SEGMENT_OBJECTS) -pthread -o ../testctl_segment.so
 
 # ------------------------------------------------------------------------------
 # Benches, one corner at a time (make dc_zero CORNER=ss_cold)
@@ -56,10 +68,10 @@ $(SAMPLED): layout
 DEMO_RUN := build/signoff/ampwell.sim.dc_pos/spec/dc_pos/tt
 
 demo: rtl layout
-	@echo "Simulating the whole modulator at tt on +0.5 of full scale, 288 clocks (about 10 CPU-minutes)"
+	@echo "Simulating the whole modulator at tt on +0.5 of full scale, 288 clocks (about 12 CPU-minutes)"
 	@$(SIGNOFF) sim $(CONFIG) dc_pos --corner tt > build/demo.log 2>&1 || true
 	@restarts=$$(sed -n 's/^restarts = //p' $(DEMO_RUN)/run.log); \
-	echo "$${restarts:-no} segments of 4 us stopped and ran again from their checkpoints; the figures below come from the joined segments (signoff's report: build/demo.log)"
+	echo "Segments of 4 us that stopped and ran again from their checkpoints: $${restarts:-none recorded}. The figures below come from the joined segments (signoff's report: build/demo.log)."
 	@$(PYTHON) -m ampwell.post --folder $(DEMO_RUN) --high 1.2 ones --full-scale 0.5 --power
 
 # Each speed deck is rerun alone by ampwell.speed, one at a time, so that its
