@@ -114,6 +114,12 @@ def test_nonideal_loop_with_ideal_blocks_is_the_ideal_loop():
     assert np.array_equal(loop.modulate_nonideal(u, ideal_parts()), loop.modulate(u))
 
 
+def test_a_zero_second_integrator_decides_one():
+    # both integrators start at zero, and x2 = 0 gives v = +1
+    assert loop.modulate(np.zeros(3)).tolist() == [1, 0, 0]
+    assert loop.modulate_nonideal(np.zeros(3), ideal_parts()).tolist() == [1, 0, 0]
+
+
 def test_finite_gain_leaks():
     gain, ratio = 100.0, 1 / 3
     integrator = stiff(ratio, gain=gain)
