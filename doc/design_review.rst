@@ -104,12 +104,17 @@ lose margin or leave behaviour undefined.
      - The noise budget left out distortion.
      - M
      - Cs1 = 2 pF, Cf1 = 6 pF, harmonics at most -90 dBc.
-     - Not built yet: the model.
+     - ``model`` holds the peak SNDR, with the OTAs' gain over their swing,
+       their settling, kT/C and the OTA 1 noise estimate, at every corner
+       (row ``peak_sndr``), and ``agreement`` holds the model to the
+       transistors (row ``model_agreement``).
    * - M2
      - A tone that is not coherent reads tens of dB low.
      - M
      - Every spectrum uses a coherent tone.
-     - Not built yet: the model.
+     - ``model`` reads the 53-cycle tone in 65,536 samples. The unit tests
+       hold the ideal loop to the plan's SQNR within 1 dB for the 53, 101,
+       157 and 211-cycle tones, and read a sine of known SNR within 0.2 dB.
    * - M3
      - The phase-high budget fell under 175 ns.
      - M
@@ -124,13 +129,16 @@ lose margin or leave behaviour undefined.
    * - M5
      - The up/down code is always even and uncertain by about two counts.
      - M
-     - Stated for the datasheet.
-     - ``testmode`` decodes the code.
+     - Stated in the datasheet's tester procedure.
+     - ``testmode`` decodes the code. ``logic`` checks every shifted-out
+       code against the code that the model computes from the same bits
+       (row ``logic_bench``).
    * - M6
      - The sign of x2 = 0 was undefined.
      - M
      - x2 >= 0 gives +1 in the model.
-     - Not built yet: the model.
+     - A unit test of the model's loop, ideal and non-ideal, decides +1 at
+       x2 = 0.
    * - M7
      - The set-reset latch can start metastable.
      - M
@@ -141,12 +149,16 @@ lose margin or leave behaviour undefined.
      - TEST falling mid-count was undefined.
      - M
      - It aborts the count, clears the counter and leaves TDONE low.
-     - ``rtl/testctl.sv``; the logic bench is not built yet.
+     - ``logic`` drops TEST mid-count and mid-shift, raises it again, and
+       asserts RST_N in every state, each followed by a full run (row
+       ``logic_bench``).
    * - M9
      - The clock's duty-cycle limits were not stated.
      - M
-     - Given in the datasheet.
-     - Not built yet: the datasheet.
+     - Given in the datasheet's operating conditions.
+     - ``duty`` and ``duty_clkgen`` run the whole modulator and the clock
+       generator at tt with other CLK duty cycles; the datasheet gives the
+       runs.
    * - R5
      - Every top-level deck can stop with "Timestep too small" after tens to
        hundreds of clocks, at every corner. ngspice names the first node of
@@ -216,3 +228,32 @@ lose margin or leave behaviour undefined.
        twice the Newton iterations.
      - ``dc_neg``, ``dc_zero`` and ``dc_pos`` at every corner; the failure
        note on false flip-flop flips has the runs.
+   * - C2
+     - DOUT differed from the bit in 3 to 5 of 287 clocks in runs at the
+       default charge tolerance, each change 38 ns to 76 ns after a rising
+       CLK edge. The rows read the bit upstream, so no figure held the
+       product's output, and the same mechanism could flip the set-reset
+       latch or the level shifter.
+     - S
+     - ``make dout`` (outside CI) runs the DC deck at chgtol 1e-16 at the
+       input of each DC bench, one corner each, and holds the set-reset
+       latch, the bit and DOUT to the quantiser's decision.
+     - ``make dout`` at commit 9ea19c0: every count 0 at ss_cold, tt and
+       ff_hot (failure note on false flip-flop flips).
+   * - C3
+     - With DC inputs of 0.7 to 0.8 of full scale at 0.85 V the first
+       integrator leaves the swing over which OTA 1's gain is held, so a
+       model with one gain figure would misplace the peak SNDR.
+     - M
+     - The model's integrators take the OTA's static transfer over its
+       output swing from a DC sweep at the same corner, and clip where the
+       OTA's outputs do.
+     - ``model`` and ``agreement`` at every corner.
+   * - C4
+     - CI spent 160 CPU-minutes on 8 cores with the test-mode run cut
+       short. CI's limit is 120 minutes, and a machine may have 2 cores.
+     - S
+     - qoffset searches with a 10 ns largest step, and the quantiser's own
+       configuration runs the trip search and resolve run alone (failure
+       note on CI time). No row, corner or sample count changed.
+     - ``.ci/run`` prints the core count and the CPU time of the whole run.
