@@ -136,12 +136,13 @@ pytest:
 
 # Both configurations run at once and each log is printed when its run has
 # ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
-# core, the modulator's on every core, one run per core; the two share a core
-# while the quantiser's lasts.
+# core, the modulator's on every other core, one run per core. More runs than
+# cores cost more than wall time: eleven copies of one deck on eight cores
+# each reported 1.7 times the analysis time of a copy alone.
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    case $$config in *quantiser*) cores=1;; *) cores=$$(nproc);; esac; \
+	    case $$config in *quantiser*) cores=1;; *) cores=$$(( $$(nproc) > 1 ? $$(nproc) - 1 : 1 ));; esac; \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & \
 	    pids="$$pids $$!"; \

@@ -89,9 +89,11 @@ xcldb   db    vss   cap_cmim w=1.15u l=1.15u
 set num_threads=1
 save v(outp) v(outn)
 
+* Ten halvings of +/-0.2 V leave each trip point within 0.2 mV, far below
+* the spread of the offsets that the sigma is taken from.
 let big   = 0.3
 let range = 0.2
-let steps = 12
+let steps = 10
 let neg   = -big
 set big = "$&big"
 set neg = "$&neg"

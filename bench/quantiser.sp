@@ -23,7 +23,8 @@ alterparam s3 = $&n10
 alterparam s4 = $&n10
 alterparam s5 = $&p10
 reset
-tran 0.2n 2148n
+* 2 ns largest step: only the sign of each decision is read
+tran 0.2n 2148n 0 2n
 let dq = v(outp) - v(outn)
 let errors = 0
 let k = 2

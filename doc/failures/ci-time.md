@@ -107,3 +107,17 @@ Two benches spent time that their figures do not need.
   resolve runs gave the same trip points and resolve times to the last
   digit (51.226, 48.294 and 47.296 ns) at 38.5 CPU-seconds a run instead
   of 64.
+- The offset search now takes ten halvings of +/-0.2 V instead of twelve,
+  which leaves each trip point within 0.2 mV. The same sample took 23328
+  Newton iterations instead of 28214, and its offset moved from -0.879 mV to
+  -0.781 mV, against the 40 mV limit on the sigma of such offsets.
+- The quantiser bench's sign run at 10 mV reads only the sign of each
+  decision, and now runs with a 2 ns largest step like the searches. At tt
+  and cmpos = 0.5 it gave the same sign errors (0), resolve time
+  (48.294 ns), well current and forward bias, at 56 CPU-seconds a run
+  instead of 64.
+- The modulator's configuration runs on one core fewer than the machine
+  has, beside the quantiser's on one core. Eight copies of the 20-clock
+  speed deck beside three other simulations, on eight cores, each reported
+  1.7 times the analysis time of one copy alone; four copies beside the same
+  three reported the time of one alone.
