@@ -15,7 +15,7 @@ SAMPLED       := qoffset ota_offset
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
-.PHONY: all rtl demo test pytest signoff topcheck speed sweep long dout pending clean \
+.PHONY: all rtl demo test pytest signoff topcheck speed sweep long dout testmode-full pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
 all: rtl layout
@@ -106,6 +106,15 @@ long: rtl layout
 	    echo "$$corner:"; grep -h "^restarts = " build/long/$$corner/spec/long/$$corner/run.log || true; \
 	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner reach --end 1600e-6 || status=1; \
 	done; exit $$status
+
+# The test-mode deck that reaches TDONE, as a chain of segments with testctl
+# through Verilator: about 60 CPU-minutes on one core, so it runs here and
+# not in CI. signoff voids a run that went on from a checkpoint, so the rows
+# are held from the joined segments, with no listed miss.
+testmode-full: rtl layout
+	@echo "Simulating the test mode at tt, 1068 clocks (about 60 CPU-minutes)"
+	@$(SIGNOFF) sim $(CONFIG) testmode --corner tt -j 1 -D testmode_deck=testmode --out build/testmode_full > build/testmode_full.log 2>&1 || true
+	@$(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs build/testmode_full --bench testmode --pending /dev/null
 
 # DOUT, the bit and the set-reset latch held to the quantiser's decision, at
 # the charge tolerance of bench/dout.sp: one run per corner, all three at

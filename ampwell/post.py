@@ -133,7 +133,11 @@ def testmode(arguments):
     count = int((time[-1] / waveform.PERIOD) - 0.25)
     at = waveform.after_rising_edges(count)
     sampled = {name: waveform.logic(time, waveform.column(table, f"v({name})"), at, high) for name in ("dout", "sdo", "tdone")}
-    code, first = testcode.decode(sampled["sdo"], sampled["tdone"])
+    # a run that stopped before TDONE or the last shifted bit fails here
+    try:
+        code, first = testcode.decode(sampled["sdo"], sampled["tdone"])
+    except ValueError as error:
+        raise waveform.WaveformError(f"the run ends {time[-1] * 1e6:.3f} us in, after rising edge {count}: {error}") from error
     total = testcode.counted(sampled["dout"], first)
     print(f"code_lsb = {code}")
     print(f"counted_lsb = {total}")

@@ -13,7 +13,11 @@
 # reached (parameter t0). Nothing in the circuit or the tolerances changes.
 #
 # A deck with testctl in Icarus (d_cosim) cannot be continued: Icarus's run
-# time cannot start a second simulation in the same ngspice process.
+# time cannot start a second simulation in the same ngspice process. A
+# Verilator model starts afresh on each load, and a deck whose models keep
+# state in files of the run folder names them with --carry: each such file
+# is kept with every new checkpoint and put back for a retry from it, and
+# removed for a run from the deck's own starting state.
 #
 # Commands, run by the deck through ngspice's shell command:
 #   start   begins segments.txt with the first segment at t0 = 0
@@ -23,6 +27,7 @@
 
 import argparse
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -161,16 +166,56 @@ def format_ic(nodes):
 # Commands
 # -----------------------------------------------------------------------------
 
-def start(folder):
+# Icarus's d_cosim library, on any line that is not a comment
+ICARUS = re.compile(r"^[^*\n][^\n]*\bivlng\b", re.IGNORECASE | re.MULTILINE)
+
+
+def start(folder, carried=()):
+    forget(folder, carried)
     (folder / SEGMENTS).write_text("0 0.0\n")
 
 
 def reloadable_deck(folder, deck_name):
     """The run's deck, refused if it cannot be loaded a second time in one ngspice process."""
     deck = (folder / deck_name).read_text()
-    if "d_cosim" in deck:
+    if ICARUS.search(deck):
         raise RestartError("the deck runs logic in Icarus, which cannot start again in the same ngspice process")
     return deck
+
+
+# -----------------------------------------------------------------------------
+# Files carried with each checkpoint
+# -----------------------------------------------------------------------------
+
+def kept_name(name, index):
+    return f"checkpoint{index}-{name}"
+
+
+def forget(folder, carried):
+    """Remove the carried files, so that the deck's models start from their own state."""
+    for name in carried:
+        (folder / name).unlink(missing_ok=True)
+
+
+def carry(folder, carried, segments, t0, index):
+    """Keep each carried file with a new checkpoint, or put back the one kept with the checkpoint retried."""
+    if not carried:
+        return
+    if t0 > segments[-1][1]:
+        source, target = None, index
+    else:
+        source = min(number for number, start in segments if start == t0)
+        target = None
+    for name in carried:
+        if source is None:
+            if not (folder / name).is_file():
+                raise RestartError(f"the segment ending at t0 = {t0!r} s left no {name}")
+            shutil.copyfile(folder / name, folder / kept_name(name, target))
+        else:
+            kept = folder / kept_name(name, source)
+            if not kept.is_file():
+                raise RestartError(f"no {kept.name} was kept with the checkpoint at t0 = {t0!r} s")
+            shutil.copyfile(kept, folder / name)
 
 
 def append_segment(folder, index, t0):
@@ -178,19 +223,20 @@ def append_segment(folder, index, t0):
         handle.write(f"{index} {t0!r}\n")
 
 
-def first_again(folder, deck_name):
+def first_again(folder, deck_name, carried=()):
     """Write the deck that runs the first segment again from the deck's own starting state."""
     segments = read_segments(folder / SEGMENTS)
     if any(t0 != 0 for _, t0 in segments):
         raise RestartError("the first segment cannot be run again after a later one has started")
     deck = reloadable_deck(folder, deck_name)
+    forget(folder, carried)
     (folder / START).write_text(start_deck(deck))
     index = len(segments)
     append_segment(folder, index, 0.0)
     print(f"restart {index} at t0 = 0 from the deck's starting state")
 
 
-def next_segment(folder, deck_name, t0):
+def next_segment(folder, deck_name, t0, carried=()):
     """Write the deck that continues from the checkpoint, which was taken at t0."""
     segments = read_segments(folder / SEGMENTS)
     local, nodes = read_checkpoint(folder / CHECKPOINT)
@@ -198,6 +244,7 @@ def next_segment(folder, deck_name, t0):
         raise RestartError(f"t0 {t0} lies before the start of the last segment, {segments[-1][1]}")
     index = len(segments)
     deck = reloadable_deck(folder, deck_name)
+    carry(folder, carried, segments, t0, index)
     ic_file = f"checkpoint{index}.ic"
     (folder / ic_file).write_text(format_ic(nodes))
     (folder / RESTART).write_text(restart_deck(deck, t0, ic_file))
@@ -211,17 +258,23 @@ def main(argv=None):
     parser.add_argument("--folder", default=".", help="run folder (default: the current one)")
     parser.add_argument("--deck", default="run.sp", help="the deck to restart")
     parser.add_argument("--t0", type=float, help="time of the checkpoint in the whole run (next)")
+    parser.add_argument("--carry", nargs="+", default=[], metavar="FILE",
+                        help="files of the run folder that the deck's models read at their start and rewrite as they run")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
+    carried = arguments.carry
     try:
+        for name in carried:
+            if Path(name).name != name:
+                raise RestartError(f"a carried file must lie in the run folder: {name}")
         if arguments.command == "start":
-            start(folder)
+            start(folder, carried)
         elif arguments.command == "first":
-            first_again(folder, arguments.deck)
+            first_again(folder, arguments.deck, carried)
         else:
             if arguments.t0 is None:
                 raise RestartError("next needs --t0")
-            next_segment(folder, arguments.deck, arguments.t0)
+            next_segment(folder, arguments.deck, arguments.t0, carried)
     except RestartError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,10 @@
 # check reads each of signoff's run folders after `signoff run`, joins the
 # segments with the benches' own post command, and holds the figure to the
 # row's limit. It simulates nothing. A run folder that is missing, a run that
-# did not reach its end or a figure past its limit fails the check, unless
-# signoff/pending lists that case under the key topcheck.ROW.CORNER with its
-# figure and reason; a listed case that is met fails, so that the list stays
-# true.
+# did not reach its end (for the test mode, TDONE and the last shifted bit)
+# or a figure past its limit fails the check, unless signoff/pending lists
+# that case under the key topcheck.ROW.CORNER with its figure and reason; a
+# listed case that is met fails, so that the list stays true.
 
 import argparse
 import os
@@ -22,7 +22,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ("dc_neg", "dc_zero", "dc_pos", "startup")
+BENCHES = ("dc_neg", "dc_zero", "dc_pos", "startup", "testmode")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -34,7 +34,7 @@ def load(path):
         raise SystemExit(f"error: cannot read {path}: {error}")
 
 
-def rows_and_posts(config_path):
+def rows_and_posts(config_path, benches=BENCHES):
     """Rows on the segmented benches, each with its corners, and each bench's post command."""
     config = load(config_path)
     specs, corners = [], []
@@ -51,10 +51,10 @@ def rows_and_posts(config_path):
     rows = []
     for spec in specs:
         bench, _, name = spec["figure"].partition(".")
-        if bench in BENCHES:
+        if bench in benches:
             rows.append((spec["name"], bench, name, spec.get("max"), spec.get("min"), spec.get("corners", corners)))
     if not rows:
-        raise SystemExit(f"error: {config_path} has no row on {', '.join(BENCHES)}")
+        raise SystemExit(f"error: {config_path} has no row on {', '.join(benches)}")
     return rows, posts, levels
 
 
@@ -102,9 +102,15 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ampwell.toml")
     parser.add_argument("--runs", default="build/signoff/ampwell", help="signoff's output folder of that configuration")
     parser.add_argument("--pending", default="signoff/pending", help="the pending list with the known misses")
+    parser.add_argument("--bench", action="append", choices=BENCHES,
+                        help="hold only this bench's rows (repeatable; default: every segmented bench)")
     arguments = parser.parse_args(argv)
-    rows, posts, levels = rows_and_posts(arguments.config)
+    benches = tuple(arguments.bench) if arguments.bench else BENCHES
+    rows, posts, levels = rows_and_posts(arguments.config, benches)
     listed = listed_cases(arguments.pending)
+    if arguments.bench:
+        # the cases of the rows left out are judged by a whole run
+        listed = {case for case in listed if case[0] in {row[0] for row in rows}}
     failures, misses = 0, 0
     print(f"{'row':<14} {'corner':<8} {'figure':>12} {'limit':>10} {'restarts':>8}  verdict")
     for name, bench, figure, high, low, corners in rows:

@@ -5,6 +5,8 @@
 * Included after a control block that sets:
 *   tstop    vector, the end of the run in seconds
 *   keep     variable, the vectors to write (save list)
+*   carry    variable, optional: files that the deck's own models read at
+*            their start and rewrite as they run, kept with each checkpoint
 * It writes seg0, seg1, ... (wrdata tables of the kept vectors, local time)
 * and segments.txt (each segment's start t0), which ampwell.waveform joins.
 *
@@ -35,7 +37,11 @@
 save $keep
 set wr_singlescale
 set wr_vecnames
-shell PYTHONPATH=$ROOT python3 -m ampwell.restart start
+set carrying = ""
+if $?carry
+  set carrying = "--carry $carry"
+end
+shell PYTHONPATH=$ROOT python3 -m ampwell.restart start $carrying
 
 * The loop's state is kept in variables, because a vector made by let after
 * a transient belongs to that transient's plot and is gone after a restart.
@@ -96,12 +102,12 @@ while $going > 0
     set segment = "$&tmp"
     delete all
     if $started > 0
-      shell PYTHONPATH=$ROOT python3 -m ampwell.restart next --t0 $t0
+      shell PYTHONPATH=$ROOT python3 -m ampwell.restart next --t0 $t0 $carrying
       remcirc
       destroy all
       source restart.sp
     else
-      shell PYTHONPATH=$ROOT python3 -m ampwell.restart first
+      shell PYTHONPATH=$ROOT python3 -m ampwell.restart first $carrying
       remcirc
       destroy all
       source start.sp

@@ -4,16 +4,22 @@
 .param fs=0.5
 .param testlevel=1
 .include modulator.spice
-.include testctl.spice
+.include testctl_verilator.spice
 
 .options method=gear
 
+* 1068 clocks as a chain of segments (segments.spice), with testctl's
+* registers carried from each checkpoint to the next in the wrapper's
+* register file. ampwell.post joins the segments, samples DOUT, SDO and
+* TDONE a quarter period after each rising CLK edge, decodes the shifted
+* code and counts the bits that testctl saw.
+
 .control
-save v(dout) v(sdo) v(tdone)
-tran 10n 417.8125u
-set wr_singlescale
-set wr_vecnames
-wrdata test.txt v(dout) v(sdo) v(tdone)
+let tstop = 417.8125u
+set keep = ( v(dout) v(sdo) v(tdone) )
+set carry = testctl_registers.txt
 .endc
+
+.include segments.spice
 
 .end

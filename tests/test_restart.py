@@ -98,6 +98,77 @@ def test_a_deck_with_logic_in_icarus_is_not_continued(tmp_path):
     assert not (tmp_path / "restart.sp").exists() and not (tmp_path / "start.sp").exists()
 
 
+def test_a_deck_with_logic_in_verilator_is_continued(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK.replace("* deck", "* deck\n* not Icarus (ivlng)\n.model rtl d_cosim simulation=\"/x/testctl_segment.so\""))
+    (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
+    assert restart.main(["start", "--folder", str(tmp_path)]) == 0
+    assert restart.main(["next", "--folder", str(tmp_path), "--t0", "4e-06"]) == 0
+    assert "testctl_segment.so" in (tmp_path / "restart.sp").read_text()
+
+
+def carried_run(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
+    (tmp_path / "state.txt").write_text("stale\n")
+    assert restart.main(["start", "--folder", str(tmp_path), "--carry", "state.txt"]) == 0
+    assert not (tmp_path / "state.txt").exists()
+
+
+def test_a_carried_file_is_kept_with_each_checkpoint_and_put_back_for_a_retry(tmp_path):
+    carried_run(tmp_path)
+    command = ["next", "--folder", str(tmp_path), "--carry", "state.txt", "--t0"]
+    (tmp_path / "state.txt").write_text("at 4 us\n")
+    assert restart.main(command + ["4e-06"]) == 0
+    assert (tmp_path / "checkpoint1-state.txt").read_text() == "at 4 us\n"
+    # segment 1 runs on and stops; its retry starts from the state at 4 us
+    (tmp_path / "state.txt").write_text("at 6 us, stopped\n")
+    assert restart.main(command + ["4e-06"]) == 0
+    assert (tmp_path / "state.txt").read_text() == "at 4 us\n"
+    assert not (tmp_path / "checkpoint2-state.txt").exists()
+    # the retry reaches 8 us, and a second stop there goes back to 8 us, not 4 us
+    (tmp_path / "state.txt").write_text("at 8 us\n")
+    assert restart.main(command + ["8e-06"]) == 0
+    (tmp_path / "state.txt").write_text("at 9 us, stopped\n")
+    assert restart.main(command + ["8e-06"]) == 0
+    assert (tmp_path / "state.txt").read_text() == "at 8 us\n"
+    assert (tmp_path / "checkpoint3-state.txt").read_text() == "at 8 us\n"
+    assert restart.read_segments(tmp_path / "segments.txt") == [(0, 0.0), (1, 4e-06), (2, 4e-06), (3, 8e-06), (4, 8e-06)]
+
+
+def test_a_carried_file_is_removed_for_the_decks_own_start(tmp_path):
+    carried_run(tmp_path)
+    (tmp_path / "state.txt").write_text("at 3 us, stopped\n")
+    assert restart.main(["first", "--folder", str(tmp_path), "--carry", "state.txt"]) == 0
+    assert not (tmp_path / "state.txt").exists()
+
+
+def test_a_carried_file_that_is_missing_fails(tmp_path):
+    carried_run(tmp_path)
+    assert restart.main(["next", "--folder", str(tmp_path), "--carry", "state.txt", "--t0", "4e-06"]) == 1
+    assert not (tmp_path / "restart.sp").exists()
+    (tmp_path / "state.txt").write_text("at 4 us\n")
+    assert restart.main(["next", "--folder", str(tmp_path), "--carry", "state.txt", "--t0", "4e-06"]) == 0
+    (tmp_path / "checkpoint1-state.txt").unlink()
+    assert restart.main(["next", "--folder", str(tmp_path), "--carry", "state.txt", "--t0", "4e-06"]) == 1
+
+
+def test_a_carried_file_must_lie_in_the_run_folder(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    assert restart.main(["start", "--folder", str(tmp_path), "--carry", "../state.txt"]) == 1
+
+
+def test_without_carried_files_a_restart_writes_what_it_did(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "checkpoint.ic").write_text(CHECKPOINT)
+    (tmp_path / "state.txt").write_text("left alone\n")
+    assert restart.main(["start", "--folder", str(tmp_path)]) == 0
+    assert restart.main(["next", "--folder", str(tmp_path), "--t0", "4e-06"]) == 0
+    assert restart.main(["next", "--folder", str(tmp_path), "--t0", "4e-06"]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "checkpoint.ic", "checkpoint1.ic", "checkpoint2.ic", "restart.sp", "run.sp", "segments.txt", "state.txt"]
+    assert (tmp_path / "state.txt").read_text() == "left alone\n"
+
+
 @pytest.mark.parametrize("text", ["", "0 0\n2 1e-6\n", "0 0\n1 x\n", "0 0\n1 2e-6\n2 1e-6\n", "0\n"])
 def test_bad_segment_list_fails(tmp_path, text):
     (tmp_path / "segments.txt").write_text(text)
