@@ -3,7 +3,9 @@
 * ==============================================================================
 
 .param period=390.625n
-.param half={period/2}
+
+* CLK high time over the period
+.param duty=0.5
 
 * Time at which the deck starts. A run continued from a checkpoint
 * (ampwell.restart) sets it, and every timed source below is shifted by it;
@@ -46,7 +48,7 @@ RINN   inn_s   inn    1k
 * Clock, test and reset through 50 ohm, 1 ns edges, CLK high at zero
 * ------------------------------------------------------------------------------
 
-VCLK   clk_s   0  pulse({vddd} 0 {half - t0} 1n 1n {half - 1n} {period})
+VCLK   clk_s   0  pulse({vddd} 0 {duty*period - t0} 1n 1n {(1 - duty)*period - 1n} {period})
 RCLK   clk_s   clk    50
 VTEST  test_s  0  {testlevel*vddd}
 RTEST  test_s  test   50
