@@ -25,6 +25,7 @@ include bench/crossings.mk
 include model/model.mk
 include rtl/logic.mk
 include flow/flow.mk
+include doc/datasheet.mk
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# =============================================================================
+# plots.py   Datasheet plots and their figure tables
+# =============================================================================
+#
+# Generates the datasheet's plots (doc/datasheet_*.png) and, from signoff's
+# values.csv of the quantiser runs, doc/datasheet_resolve.csv.
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ampwell.limits.toml"
+TABLE = ROOT / "doc" / "datasheet_resolve.csv"
+PLOT = ROOT / "doc" / "datasheet_resolve.png"
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+ROW = "resolve"
+FIELDS = ("corner", "cmpos", "common_mode_v", "resolve_ns")
+
+
+class PlotError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Corners and common mode
+# -----------------------------------------------------------------------------
+
+def read_limits(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+
+
+def corner_supplies(limits):
+    """VDD of each corner that the plot shows."""
+    supplies = {corner.get("name"): corner.get("vdd") for corner in limits.get("corner", [])}
+    missing = [name for name in CORNERS if not isinstance(supplies.get(name), (int, float))]
+    if missing:
+        raise PlotError(f"no VDD for corner {', '.join(missing)}")
+    return {name: float(supplies[name]) for name in CORNERS}
+
+
+def resolve_limit(limits):
+    for row in limits.get("spec", []):
+        if row.get("name") == ROW and isinstance(row.get("max"), (int, float)):
+            return float(row["max"])
+    raise PlotError(f"no row {ROW!r} with a max")
+
+
+def common_mode(vdd, cmpos):
+    """The quantiser bench's input common mode, 0.2 V + cmpos (VDD - 0.4 V)."""
+    if not 0 <= cmpos <= 1:
+        raise PlotError(f"cmpos {cmpos} lies outside 0 to 1")
+    return 0.2 + cmpos * (vdd - 0.4)
+
+
+# -----------------------------------------------------------------------------
+# signoff's values.csv
+# -----------------------------------------------------------------------------
+
+def parse_where(where):
+    """Corner and settings of a values.csv point, for example 'tt cmpos=0.25'."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise PlotError(f"no corner in {where!r}")
+    settings = {}
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        try:
+            settings[name] = float(value)
+        except ValueError as error:
+            raise PlotError(f"cannot read {word!r} in {where!r}") from error
+    if "cmpos" not in settings:
+        raise PlotError(f"no cmpos in {where!r}")
+    return words[0], settings
+
+
+def read_values(path, supplies):
+    """The resolve row's points of a values.csv, one per corner and cmpos."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+        raise PlotError(f"{path}: columns {reader.fieldnames} are not those of values.csv")
+    points = {}
+    for number, row in enumerate(rows, start=2):
+        if row["row"] != ROW:
+            continue
+        corner, settings = parse_where(row["where"] or "")
+        if corner not in supplies:
+            continue
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError) as error:
+            raise PlotError(f"{path}:{number}: {error}") from error
+        cmpos = settings["cmpos"]
+        if (corner, cmpos) in points:
+            raise PlotError(f"{path}:{number}: {corner} at cmpos {cmpos:g} given twice")
+        points[(corner, cmpos)] = {
+            "corner": corner,
+            "cmpos": cmpos,
+            "common_mode_v": common_mode(settings.get("vdd", supplies[corner]), cmpos),
+            "resolve_ns": value,
+        }
+    return check_points(sorted_points(points.values()), path)
+
+
+def sorted_points(points):
+    return sorted(points, key=lambda point: (CORNERS.index(point["corner"]), point["cmpos"]))
+
+
+def check_points(points, where):
+    for corner in CORNERS:
+        if sum(point["corner"] == corner for point in points) < 2:
+            raise PlotError(f"{where}: fewer than two {ROW} points at {corner}")
+    return points
+
+
+# -----------------------------------------------------------------------------
+# The committed table
+# -----------------------------------------------------------------------------
+
+def write_table(points, path, source):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by doc/plots.py from {source}; do not edit.\n")
+        table = csv.writer(handle)
+        table.writerow(FIELDS)
+        for point in points:
+            table.writerow([point["corner"], f"{point['cmpos']:g}", f"{point['common_mode_v']:.4f}",
+                            f"{point['resolve_ns']:g}"])
+
+
+def read_table(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != FIELDS:
+        raise PlotError(f"{path}: columns {reader.fieldnames}, not {list(FIELDS)}")
+    points = []
+    for number, row in enumerate(reader, start=2):
+        if row["corner"] not in CORNERS:
+            raise PlotError(f"{path}:{number}: unknown corner {row['corner']!r}")
+        try:
+            points.append({"corner": row["corner"], "cmpos": float(row["cmpos"]),
+                           "common_mode_v": float(row["common_mode_v"]),
+                           "resolve_ns": float(row["resolve_ns"])})
+        except (TypeError, ValueError) as error:
+            raise PlotError(f"{path}:{number}: {error}") from error
+    return check_points(sorted_points(points), path)
+
+
+def slowest(points):
+    """The slowest point of each corner."""
+    worst = {}
+    for point in points:
+        if point["corner"] not in worst or point["resolve_ns"] > worst[point["corner"]]["resolve_ns"]:
+            worst[point["corner"]] = point
+    return worst
+
+
+# -----------------------------------------------------------------------------
+# Plot
+# -----------------------------------------------------------------------------
+
+STYLES = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:green", "s"), "ff_hot": ("tab:red", "^")}
+
+
+def plot_resolve(points, limit, path):
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner in CORNERS:
+        mine = [point for point in points if point["corner"] == corner]
+        colour, marker = STYLES[corner]
+        axes.plot([point["common_mode_v"] for point in mine], [point["resolve_ns"] for point in mine],
+                  color=colour, marker=marker, label=corner)
+    axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"limit {limit:g} ns")
+    axes.set_xlabel("Input common mode (V)")
+    axes.set_ylabel("1 mV resolve time (ns)")
+    axes.set_ylim(0, limit * 1.1)
+    axes.set_title("Extracted quantiser, 1 mV overdrive", fontsize=9)
+    axes.grid(True, linewidth=0.5, alpha=0.5)
+    axes.legend(fontsize=8, loc="center right", bbox_to_anchor=(1.0, 0.7), ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
+    parser.add_argument("--values", type=Path, help="signoff's values.csv of the quantiser runs; rewrites the table")
+    parser.add_argument("--run", help="the run that wrote values.csv, for the table's first line")
+    parser.add_argument("--table", type=Path, default=TABLE)
+    parser.add_argument("--plot", type=Path, default=PLOT)
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    arguments = parser.parse_args(argv)
+    try:
+        limits = read_limits(arguments.limits)
+        if arguments.values:
+            points = read_values(arguments.values, corner_supplies(limits))
+            write_table(points, arguments.table, arguments.run or arguments.values.as_posix())
+            print(f"wrote {arguments.table}")
+        points = read_table(arguments.table)
+        plot_resolve(points, resolve_limit(limits), arguments.plot)
+    except PlotError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for corner, point in slowest(points).items():
+        print(f"{corner}: slowest {point['resolve_ns']:g} ns at {point['common_mode_v']:.3f} V")
+    print(f"wrote {arguments.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
