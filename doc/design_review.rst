@@ -156,9 +156,10 @@ lose margin or leave behaviour undefined.
      - The clock's duty-cycle limits were not stated.
      - M
      - Given in the datasheet's operating conditions.
-     - ``duty`` and ``duty_clkgen`` run the whole modulator and the clock
-       generator at tt with other CLK duty cycles; the datasheet gives the
-       runs.
+     - ``duty`` runs the whole modulator at tt with 40% and 60% CLK duty,
+       and ``duty_clkgen`` the clock generator at every corner from 40% to
+       60%. The phase high time holds its 175 ns target from 48% to 51.5%,
+       which sets the datasheet's CLK high and low times.
    * - R5
      - Every top-level deck can stop with "Timestep too small" after tens to
        hundreds of clocks, at every corner. ngspice names the first node of
