@@ -14,12 +14,18 @@ def weights(length=WINDOW):
     return np.minimum(k + 1, length - k).astype(float)
 
 
-def ones_density(bits, settle=SETTLE, length=WINDOW):
+def bitstream(bits, needed):
+    """The bits as an array, failing unless it holds at least needed bits, each 0 or 1."""
     bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < settle + length:
-        raise ValueError(f"need {settle + length} bits, got {bits.size}")
+    if bits.ndim != 1 or bits.size < needed:
+        raise ValueError(f"need {needed} bits, got {bits.size}")
     if not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be 0 or 1")
+    return bits
+
+
+def ones_density(bits, settle=SETTLE, length=WINDOW):
+    bits = bitstream(bits, settle + length)
     window = weights(length)
     return float(np.dot(window, bits[settle:settle + length]) / window.sum())
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ampwell.density import bitstream
 from model.loop import modulate
 
 # Clock 0 is the clock in which TEST rises (or reset is released with TEST
@@ -25,11 +26,7 @@ CLOCKS = 1120
 
 def counted_code(bits, first=FIRST, count=COUNT):
     """C = 2 N1 - 1024 over the counted clocks of a stream."""
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < first + count:
-        raise ValueError(f"need {first + count} bits, got {bits.size}")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise ValueError("bits must be 0 or 1")
+    bits = bitstream(bits, first + count)
     return int(2 * bits[first:first + count].sum() - count)
 
 
