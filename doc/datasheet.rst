@@ -333,7 +333,7 @@ the test mode was not run off 50% at all.
 Every figure in Table 6 comes from a transistor-level testbench in ngspice
 on the kit's models. The source column says whether the block under test was
 simulated from its schematic or from its extracted layout. The whole-modulator
-runs (D1, D2) simulate the extracted quantiser and the schematic of every
+runs (D1, T1, O1) simulate the extracted quantiser and the schematic of every
 other block. Table 5 names the runs.
 
 .. list-table:: Table 5. Runs behind the figures
@@ -349,9 +349,15 @@ other block. Table 5 names the runs.
        stopping with NaN), and signoff voids such a run, so every figure was
        read from the joined segments by ``python3 -m ampwell.post`` of
        commit c57fd3f.
-   * - D2
-     - ``signoff sim signoff/ampwell.toml testmode --corner tt`` at commit
-       4aae074.
+   * - T1
+     - ``make testmode-full`` on the decks of commit b247a9d: the test-mode
+       deck at tt as a chain of segments, with testctl through Verilator and
+       its registers carried across each boundary. Five segments stopped and
+       ran again, and the rows were held from the joined segments by
+       ``python3 -m ampwell.topcheck``.
+   * - O1
+     - ``make dout`` at commit 9ea19c0: the DC deck at chgtol 1e-16, once at
+       each corner at the input of one DC bench.
    * - Q1
      - ``make test`` on commit 7eb37f9 in a fresh clone, which ended SIGNOFF
        PASS on ``signoff/quantiser.toml``.
@@ -425,11 +431,19 @@ sets at one corner is given with that corner.
    * - Test-mode code against the bits counted, and with +0.5 of full scale
        at the pins
      - 0 LSB, at most 8 LSB, at tt
-     - not met, the run stopped at 37.9 µs
+     - 0 LSB, 0 LSB
      -
      -
      - schematic, quantiser extracted
-     - D2
+     - T1
+   * - Clocks in which the set-reset latch, the bit or DOUT differs from
+       the quantiser's decision, at chgtol 1e-16
+     - 0
+     - 0 (zero input)
+     - 0 (-0.5 of full scale)
+     - 0 (+0.5 of full scale)
+     - schematic, quantiser extracted
+     - O1
    * - 1 mV resolved, slowest over 0.2 V to VDD - 0.2 V common mode
      - at most 150 ns
      - 51.2 ns
@@ -639,8 +653,11 @@ counted clocks, C = 2 N1 - 1024, so C is always even and the offset
 resolution is 0.98 mV. A rectangular count over a second-order loop is
 uncertain by about ±2 counts, which is ±1 mV at the input.
 
-The sequence above is that of testctl's RTL. On transistors the test mode has
-been run only to 37.9 µs (run D2, section 7).
+The whole modulator ran this sequence on transistors with TEST high from
+power-up and +0.5 of full scale held at the pins (run T1). TDONE rose on
+the 1058th rising CLK edge of the run, with reset released before the
+second, and the code read on SDO was 0, equal to the count of the bits that
+testctl saw, so the inputs were disconnected from Cs1.
 
 6 Typical Curves
 ================
@@ -701,10 +718,14 @@ best figure so far.
    * - Test-mode code against the bits counted, TDONE edge, and the code
        with +0.5 of full scale at the pins
      - 0 LSB, 0 edges, at most 8 LSB
-     - Not shown on transistors. The test-mode run D2 stopped at 37.9 µs
-       with NaN in the Newton iterate and cannot go on from a checkpoint,
-       because Icarus cannot start a second simulation in one ngspice
-       process.
+     - Met in run T1 (code 0 against 0 counted, TDONE on the 1058th edge),
+       outside CI. The test-mode deck that CI runs has testctl in Icarus,
+       which cannot go on from a checkpoint, and stops, so these rows stay
+       open as tool limits.
+   * - OTA 1 in-band input noise (an estimate from .noise)
+     - at most 8.8 µV (plan's budget)
+     - 12.1 µV at tt and ss_cold, 13.0 µV at ff_hot, mostly flicker noise;
+       the model's peak SNDR holds with it (Table 6).
    * - Ones density errors, power and start-up (Table 6)
      - as in Table 6
      - Met at every corner from the joined segments of the runs D1. signoff

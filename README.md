@@ -12,8 +12,12 @@ for sub-1 V ΔΣ modulators", Electronics Letters, 2003 (section Proposed
 quantiser circuit).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The
-test-mode logic (`rtl/testctl.sv`) runs as its RTL in Icarus, inside ngspice
-through `d_cosim`, in every top-level bench.
+test-mode logic (`rtl/testctl.sv`) acts in every top-level bench: in the DC,
+start-up and agreement runs, where TEST is low, as the sg13g2_stdcell
+flip-flops that its bit path maps to, and in the test-mode runs as its RTL
+inside ngspice through `d_cosim`. A Python model of the loop (`model/`)
+takes its parameters from block simulations at each corner and gives the
+peak SNDR.
 
 ## 1 Block Diagram
 
@@ -143,32 +147,35 @@ The block benches were also run at the crossings that the corners leave out
 ## 3 Getting Started
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, GNU make, Python 3 with numpy, scipy, matplotlib and pytest,
-KLayout's Python module in `$PYTHON_EXE` for the quantiser layout, Magic and
-Netgen for its extraction and LVS, and `signoff`, the project's sign-off
-tool. `.ci/run` installs the Python packages
-and make on a fresh machine. Two commands do the rest:
+Verilog 13, Verilator, Yosys with read_slang, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, Python 3 with numpy, scipy,
+matplotlib and pytest, KLayout's Python module in `$PYTHON_EXE` for the
+quantiser layout, Magic and Netgen for its extraction and LVS, and
+`signoff`, the project's sign-off tool. `.ci/run` installs the Python
+packages and make on a fresh machine. Two commands do the rest:
 
 ```
 make demo    # the whole modulator at tt on +0.5 of full scale: ones density and power
 make test    # build from source, run the unit tests, then signoff run on every configuration
 ```
 
-`make test` builds the quantiser's GDS into `build/gds/`, runs
-`signoff run` on `signoff/ampwell.toml` and `signoff/quantiser.toml`, prints
+`make test` builds testctl for Icarus and Verilator and the quantiser's GDS
+into `build/`, runs the unit tests, runs `signoff run` on
+`signoff/ampwell.toml` and `signoff/quantiser.toml`, prints
 `signoff/pending`, the list of rows and parts not met or not built yet, and
 ends with `make topcheck`. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## 4 Benches
 
-Each bench is a plain ngspice deck in `bench/` and runs at one corner with
-`make BENCH CORNER=tt` (or ss_cold, ff_hot). Table 3 lists them.
+Each bench is a plain ngspice deck in `bench/`, or a command, and runs at
+one corner with `make BENCH CORNER=tt` (or ss_cold, ff_hot) or `signoff sim
+signoff/ampwell.toml BENCH --corner C`. Table 3 lists them.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | dc_neg, dc_zero, dc_pos | whole modulator, DC input at -0.5, 0 and +0.5 of full scale, 288 clocks | ones_error, ones_density (both from the bit), dout_mismatches, power_uw |
-| testmode | whole modulator, TEST high, +0.5 of full scale at the pins, 1068 clocks | code_error_lsb, abs_code_lsb |
+| testmode | whole modulator, TEST high, +0.5 of full scale at the pins, 1068 clocks; CI runs `bench/testmode_icarus.sp`, `make testmode-full` the chain `bench/testmode.sp` | code_error_lsb, abs_code_lsb, tdone_edge_error |
 | startup | whole modulator, supplies ramped in 1 us | settle_us |
 | quantiser | quantiser and qlatch, wells through 5 kohm | resolve_ns, sign_errors, well_na, forward_mv |
 | qoffset | quantiser and qlatch, 30 mismatch samples | offset_mv |
@@ -177,6 +184,12 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 | clkgen | clock generator with its loads | gaps, delayed falls, phase high time, dac_hold_ns, test_errors |
 | switches | bootstrapped and reference switches | boot_ron_kohm, dac_ron_kohm |
 | lshift | level shifter at both supply crossings | errors, delay_ns |
+| model (command) | quantiser (extracted), qlatch, both OTAs with bias and their switches, then the Python model | peak_sndr_db, peak_dbfs, the fitted parameters |
+| agreement (command) | its own characterisation, one whole-modulator run at +0.5 of full scale, the model at the same input | density_delta, restarts |
+| logic (command) | testctl in Icarus against the model's bitstreams, its reset test, Verilator lint and build | failures, reset_unknown |
+| flow (command) | testctl through the OpenROAD flow with sg13g2_stdcell | route_violations, setup and hold slack at the slow and fast corners |
+| dout | the DC deck at chgtol 1e-16 (`make dout`, outside CI) | latch_mismatches, bit_mismatches, dout_mismatches, dout_ones_error |
+| duty, duty_clkgen | whole modulator and clock generator with another CLK duty (`make duty`, `make duty_clkgen`, outside CI) | as dc_* and clkgen |
 | speed | whole modulator, 20 clocks | CPU seconds per clock (`make speed`) |
 
 ## 5 Layout of the Repository
@@ -184,13 +197,15 @@ Each bench is a plain ngspice deck in `bench/` and runs at one corner with
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit per leaf block, the integrator and top levels, estimated wire loads |
-| `rtl/` | testctl in SystemVerilog |
+| `rtl/` | testctl in SystemVerilog, and the make rules of its own benches |
+| `model/` | the Python model of the loop, its block characterisation decks, the model and agreement benches and their plots |
+| `flow/` | testctl through the OpenROAD flow: configuration, constraints and the report script |
 | `layout/` | the quantiser layout script (klayout.db with the kit's PCells) and its picture |
-| `bench/` | ngspice benches and their shared fixtures |
+| `bench/` | ngspice benches and their shared fixtures, testctl's SystemVerilog benches (`bench/logic/`) and its segment wrapper for Verilator |
 | `ampwell/` | figures computed from bench waveforms (ones density, power, test code, settling, CPU time), the continuation of a stopped transient and the own check of the top-level rows |
-| `tests/` | unit tests of `ampwell/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review record and the design failure notes |
+| `tests/` | unit tests of `ampwell/` and `model/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the datasheet and its plots, the design review record, the crossing runs and the design failure notes |
 
 ## 6 Simulation Time
 
