@@ -121,10 +121,11 @@ while $n < $&steps
   alterparam s3 = $neg
   alterparam s4 = $&mid_b
   reset
-  * 10 ns largest step: each test reads only the sign of the decision at a
-  * fixed time, and the steps are set by the decisions themselves, not by the
-  * quiet reset phases between them (failure note on CI time).
-  tran 2n 1757n 0 10n
+  * 2 ns largest step: each test reads only the sign of the decision at a
+  * fixed time. A 10 ns step took a third fewer Newton iterations, but one
+  * of the 90 samples in CI then stopped with "Timestep too small" (failure
+  * note on CI time).
+  tran 2n 1757n
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9

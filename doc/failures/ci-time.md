@@ -121,3 +121,22 @@ Two benches spent time that their figures do not need.
   speed deck beside three other simulations, on eight cores, each reported
   1.7 times the analysis time of one copy alone; four copies beside the same
   three reported the time of one alone.
+
+## 6. The 10 ns offset search stopped in CI
+
+`.ci/run` of commit f86f269 in a fresh clone ended SIGNOFF FAIL on the
+modulator's configuration: qoffset sample 10 at ff_hot stopped with
+"Timestep too small" at 1.215 us (trouble with node ibias), the stop of the
+failure note on the modulator transient stopping with NaN, so the
+quantiser_offset row had 89 of its 90 values. The three CI runs before,
+with a 2 ns largest step, had no such stop in 270 samples. The search is
+back at a 2 ns largest step, and keeps its ten halvings. That run also took
+15988 s of user CPU (266 minutes) on 8 cores, over the 200 minutes that a
+two-core machine allows, with the test-mode deck in Icarus stopping at
+37.9 us. Summed from the run folders' times: the nine DC runs 7552 s, the
+agreement runs 2442 s, qoffset 1544 s, quantiser 1028 s, startup 811 s, the
+model runs 336 s, the test-mode run 346 s, clkgen 309 s, and the quantiser's
+configuration about 810 s. Each DC run took 300k to 400k Newton iterations
+at about 2.4 CPU-milliseconds each, where the 20-clock speed deck alone
+takes 1.5 to 2.0, so the 29 segment loads of each run are a lead for the
+next cut; they were not timed alone.
