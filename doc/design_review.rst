@@ -229,6 +229,18 @@ lose margin or leave behaviour undefined.
        twice the Newton iterations.
      - ``dc_neg``, ``dc_zero`` and ``dc_pos`` at every corner; the failure
        note on false flip-flop flips has the runs.
+   * - C1
+     - The test-mode rows stood as tool rows with no own check: the
+       test-mode run stopped after about 97 of 1068 clocks and could not go
+       on, because Icarus cannot start twice in one ngspice process.
+     - S
+     - bench/testmode.sp runs as the chain of segments with testctl through
+       Verilator, its registers carried across each boundary by a bench
+       wrapper, which the unit tests hold to an uninterrupted run. It takes
+       about 60 CPU-minutes, so CI keeps the Icarus deck and the chain runs
+       in ``make testmode-full``.
+     - ``make testmode-full`` on the decks of commit b247a9d: TDONE on edge
+       1058, code 0 against 0 counted, every test-mode row met.
    * - C2
      - DOUT differed from the bit in 3 to 5 of 287 clocks in runs at the
        default charge tolerance, each change 38 ns to 76 ns after a rising
@@ -258,3 +270,6 @@ lose margin or leave behaviour undefined.
        configuration runs the trip search and resolve run alone (failure
        note on CI time). No row, corner or sample count changed.
      - ``.ci/run`` prints the core count and the CPU time of the whole run.
+       The run of commit f86f269 took 266 CPU-minutes with the model,
+       agreement, logic and flow benches added, so the target is not met
+       yet (failure note on CI time, and the pending list).
