@@ -378,6 +378,12 @@ other block. Table 5 names the runs.
      - ``signoff sim signoff/ampwell.toml clkgen --corner C`` on the decks of
        commit a88b815, one run folder for tt and one for ss_cold and
        ff_hot.
+   * - CI
+     - ``.ci/run`` of commit af3462e in a fresh clone with an empty HOME:
+       ``signoff run signoff/ampwell.toml``, whose model and agreement
+       benches characterise the blocks at each corner (quantiser extracted,
+       OTAs schematic), and whose agreement bench makes its own transistor
+       run of the whole modulator.
 
 Table 6 gives the figures at each corner. A limit that the specification
 sets at one corner is given with that corner.
@@ -461,10 +467,38 @@ sets at one corner is given with that corner.
    * - Quantiser offset sigma, 30 samples
      - at most 40 mV
      - 5.80 mV
-     - 5.61 mV
+     - 5.62 mV
      - 6.05 mV
      - extracted
-     - Q1
+     - CI
+   * - Peak SNDR in 10 kHz, 53-cycle tone, with the OTA 1 noise estimate
+     - at least 72 dB (stretch 80 dB)
+     - 80.76 dB at -4.0 dBFS
+     - 81.31 dB at -4.5 dBFS
+     - 80.94 dB at -3.5 dBFS
+     - model, extracted quantiser parameters
+     - CI
+   * - Ones density, model against transistors, +0.5 of full scale
+     - at most 0.01
+     - 0.000000 (1 restart)
+     - 0.000061
+     - 0.000182 (1 restart)
+     - model and schematic, quantiser extracted
+     - CI
+   * - testctl bench failures, and unknown outputs after reset
+     - 0, 0
+     - 0 and 0
+     -
+     -
+     - RTL
+     - CI
+   * - testctl routed violations, worst setup and hold slack with a 5% derate
+     - 0, at least 0 ns
+     - 0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast
+     -
+     -
+     - routed layout
+     - CI
    * - Quantiser DRC errors and LVS
      - 0, match
      - 0, 23 devices and 8 ports match
@@ -684,8 +718,13 @@ common-centroid quad, with dummies.
 
    Figure 2. Quantiser layout
 
-Figure 3 shows the model's spectrum at the peak-SNDR amplitude, Figure 4 the
-model's SNDR against input amplitude, and Figure 5 the same at each corner.
+Figure 3 shows the model's spectrum at the peak-SNDR amplitude at tt,
+Figure 4 the model's SNDR against input amplitude at tt, and Figure 5 the
+same at each corner. The plots come from ``signoff sim signoff/ampwell.toml
+model --corner C`` at each corner on the model of commit f894df5, whose peak
+figures are those of Table 6, through ``python3 -m model.plots``. The model
+holds the kT/C noise of both integrators and the OTA 1 noise, an estimate
+from .noise of OTA 1 in its integrator feedback, as seeded samples.
 
 .. figure:: model_spectrum.png
    :alt: Output spectrum at the peak-SNDR amplitude

@@ -57,7 +57,14 @@ commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
 failure note). Figures marked "earlier run" come from the sign-off run of
-commit da4585d. A single bench reruns with `make BENCH CORNER=...`.
+commit da4585d. Figures marked (c) come from `.ci/run` of commit af3462e in a
+fresh clone with an empty HOME (signoff's report of `signoff run
+signoff/ampwell.toml`): the model's figures come from block simulations of
+the extracted quantiser and the schematic OTAs, and the agreement's
+transistor run simulates the extracted quantiser and every other block from
+its schematic. (t) is `make testmode-full` on the decks of commit b247a9d,
+the test-mode deck to TDONE with testctl through Verilator, read from the
+joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
@@ -65,12 +72,17 @@ commit da4585d. A single bench reruns with `make BENCH CORNER=...`.
 | Ones density error at zero input | at most 0.02 | 0.000000 (d, 2 restarts) | 0.000000 (d, 3 restarts) | 0.000000 (d) | `make dc_zero` |
 | Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (d, 1 restart) | 0.00012 (d) | 0.00036 (d, 1 restart) | `make dc_pos` |
 | Power from every supply, reference and bias source | at most 250 uW | 121.2 uW (d) | 110.0 uW (d) | 144.0 uW (d) | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | stopped at 37.9 us (e, pending) | | | `make testmode` |
-| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | stopped at 37.9 us (e, pending) | | | `make testmode` |
+| Test-mode code against the bits it counted | 0 LSB | 0 (t, 5 restarts); CI's Icarus deck stops at 37.9 us (pending) | | | `make testmode-full` |
+| TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | | | `make testmode-full` |
+| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | | | `make testmode-full` |
+| Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 80.76 dB at -4.0 dBFS (c) | 81.31 dB at -4.5 dBFS (c) | 80.94 dB at -3.5 dBFS (c) | `make model` |
+| Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000000 (1 restart) (c) | 0.000061 (c) | 0.000182 (1 restart) (c) | `make agreement` |
+| testctl bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (c) | | | `make logic` |
+| testctl routed violations, worst setup and hold slack, 5% derate | 0, at least 0 ns | 0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast (c) | | | `make flow` |
 | Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d, 2 restarts) | 2.69 us (d) | 0.35 us (d) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
-| Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV | 5.61 mV | 6.05 mV | `make qoffset` |
+| Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV (c) | 5.62 mV (c) | 6.05 mV (c) | `make qoffset` |
 | Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
@@ -98,10 +110,32 @@ continued run was checked against the run it replaces. signoff voids every
 run whose log holds the stop, also one that went on to its end, so these
 rows stand in `signoff/pending` as "tool:" rows, and `make topcheck` (part
 of `make test`) holds each of them to its limit from signoff's own run
-folders. The test-mode deck runs testctl as RTL in Icarus, which cannot
-start a second simulation in the same ngspice process, so it cannot go on
-and still stops. The failure note on the modulator transient stopping with
-NaN gives the runs.
+folders. The failure note on the modulator transient stopping with NaN
+gives the runs.
+
+The test-mode deck `bench/testmode.sp` runs the same chain with testctl
+through Verilator (`ngspice vlnggen`, built by `make rtl`). A wrapper
+(`bench/testctl_segment.v`) writes testctl's registers and the CLK and RST_N
+levels at every change, and loads them when the next segment starts, so a
+segment that runs again starts from the registers of its checkpoint. The
+unit tests hold the wrapper, cut in the count and in the shift, to an
+uninterrupted run of testctl clock by clock, and check the bit order of
+each vector port. That deck reached TDONE and the last bit in run (t), at
+1743 Newton iterations per clock (1680 without the stopped attempts) and
+60 CPU-minutes; the Verilator bridges cost 1638 iterations per clock on the
+20-clock speed deck against 1654 for Icarus's. That is more than CI's time
+holds beside the other runs, so CI runs `bench/testmode_icarus.sp`, with
+testctl in Icarus, which cannot start twice in one ngspice process and
+stops, and `make testmode-full` runs the chain and holds the three
+test-mode rows with `ampwell.topcheck`.
+
+`make dout` runs the DC deck at chgtol 1e-16, at which the flip-flops'
+sub-femtocoulomb nodes come under the truncation-error control, once at
+each corner at the input of one DC bench. In its runs at commit 9ea19c0 the
+set-reset latch, the bit and DOUT agreed with the quantiser's decision in
+every clock (ones error at DOUT 0, 0 and 0.000484), at 733k, 680k and 612k
+Newton iterations, against 300k to 400k for the DC runs at the default
+tolerance in CI (failure note on false flip-flop flips).
 
 The modulator decks start from .ic lines on the integrators' summing nodes,
 which have no DC path, and on the decision; with node sets alone the
@@ -148,7 +182,7 @@ The block benches were also run at the crossings that the corners leave out
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
 Verilog 13, Verilator, Yosys with read_slang, OpenROAD with the
-OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, Python 3 with numpy, scipy,
+OpenROAD-flow-scripts in `$0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast_HOME`, GNU make, Python 3 with numpy, scipy,
 matplotlib and pytest, KLayout's Python module in `$PYTHON_EXE` for the
 quantiser layout, Magic and Netgen for its extraction and LVS, and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Python
@@ -231,6 +265,9 @@ stopped, and the segment's rerun. Before the .ic start it ran through in one
 transient at 1010 Newton iterations per clock (commit 022175e). The decks
 with testctl as RTL take about twice the accepted points of the analog deck,
 because any XSPICE device does that (the CI-time failure note).
+
+`.ci/run` prints the core count and the CPU time of everything that `make
+test` waited for. In `.ci/run` of commit af3462e in a fresh clone on this machine's 8 cores it took 2430 s wall and 14828 s of user CPU (247 minutes), with the test-mode deck in Icarus stopping at 37.9 us. That misses the 200 CPU-minutes within which CI fits a two-core machine, and the list of pending items says so. The nine DC runs and the three agreement runs take about two thirds of it (failure note on CI time).
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
 deck, which every deck misses. The clock generator costs about a third of

@@ -140,3 +140,11 @@ configuration about 810 s. Each DC run took 300k to 400k Newton iterations
 at about 2.4 CPU-milliseconds each, where the 20-clock speed deck alone
 takes 1.5 to 2.0, so the 29 segment loads of each run are a lead for the
 next cut; they were not timed alone.
+
+`.ci/run` of commit af3462e, with the search at 2 ns and ten halvings,
+ended green: SIGNOFF OPEN on the modulator's configuration with every
+failure on the pending list, SIGNOFF PASS on the quantiser's, both planted
+faults of the modulator caught, and `make topcheck` met but for the three
+listed test-mode cases. It took 2430 s wall and 14828 s of user CPU (247
+minutes) on 8 cores, still over 200. The quantiser offset sigma read
+5.80 mV, 5.62 mV and 6.05 mV at tt, ss_cold and ff_hot.
