@@ -49,8 +49,7 @@ dbb7a68, one run folder per run, with the extracted quantiser and every
 other block from its schematic; the DC and start-up figures were read from
 the joined segments by `python3 -m ampwell.post` of commit c57fd3f, because
 signoff gives none for a run that stopped and went on. The ones density is
-that of the bit that the capture flip-flop samples (see below). (e) is
-`signoff sim ... testmode --corner tt` at commit 4aae074. Figures marked (a)
+that of the bit that the capture flip-flop samples (see below). Figures marked (a)
 come from `signoff sim` of ota_loop and ota_offset (30 samples) at commit
 45878c9, schematic. The quantiser's own figures come from `make test` on
 commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,

@@ -3,8 +3,8 @@
 ## 1. What was seen
 
 `.ci/run` of commit 0cc8310 in a fresh clone with an empty HOME took 5084 s
-(85 minutes) on this machine's 8 cores, against the 45 minutes that the
-corners issue asks for. The modulator's configuration took 66 minutes of
+(85 minutes) on this machine's 8 cores, against a target of 45 minutes.
+The modulator's configuration took 66 minutes of
 it, and the quantiser's 19 minutes after it.
 
 The core-minutes of the modulator's configuration in that run, read from the
