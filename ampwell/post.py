@@ -69,6 +69,15 @@ def supplied_power(table, start=POWER_FROM, end=POWER_TO):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (end - start))
 
 
+def bit_and_dout(table, high):
+    """The bit just before falling edges 0 to 287, and DOUT after rising edges 1 to 288."""
+    time = waveform.column(table, "time")
+    count = density.SETTLE + density.WINDOW
+    bits = waveform.logic(time, waveform.column(table, "v(bit)"), waveform.before_falling_edges(count), high)
+    shown = waveform.logic(time, waveform.column(table, "v(dout)"), waveform.after_rising_edges(count), high)
+    return bits, shown
+
+
 def ones(arguments):
     """Ones density of the decisions as the capture flip-flop samples them.
 
@@ -81,11 +90,7 @@ def ones(arguments):
     by clock.
     """
     table = run_table(arguments.folder, arguments.table)
-    time = waveform.column(table, "time")
-    count = density.SETTLE + density.WINDOW
-    high = high_level(arguments.high)
-    bits = waveform.logic(time, waveform.column(table, "v(bit)"), waveform.before_falling_edges(count), high)
-    shown = waveform.logic(time, waveform.column(table, "v(dout)"), waveform.after_rising_edges(count), high)
+    bits, shown = bit_and_dout(table, high_level(arguments.high))
     value = density.ones_density(bits)
     print(f"ones_density = {value:.6f}")
     print(f"ones_error = {abs(value - density.ideal_density(full_scale(arguments.full_scale))):.6f}")
@@ -105,15 +110,12 @@ def held(arguments):
     counted as undecided. The ones error is read at DOUT.
     """
     table = run_table(arguments.folder, arguments.table)
+    bits, shown = bit_and_dout(table, high_level(arguments.high))
     time = waveform.column(table, "time")
-    count = density.SETTLE + density.WINDOW
-    high = high_level(arguments.high)
-    before = waveform.before_falling_edges(count)
+    before = waveform.before_falling_edges(density.SETTLE + density.WINDOW)
     supply = waveform.levels(time, waveform.column(table, "v(vdd)"), before)
     decided = waveform.levels(time, waveform.column(table, "v(xdut.setp)") - waveform.column(table, "v(xdut.setn)"), before)
     latch = (waveform.levels(time, waveform.column(table, "v(xdut.d)"), before) > supply / 2).astype(int)
-    bits = waveform.logic(time, waveform.column(table, "v(bit)"), before, high)
-    shown = waveform.logic(time, waveform.column(table, "v(dout)"), waveform.after_rising_edges(count), high)
     print(f"undecided = {int(np.sum(np.abs(decided) < supply / 2))}")
     print(f"latch_mismatches = {int(np.sum(latch != (decided > 0)))}")
     print(f"bit_mismatches = {int(np.sum(bits != latch))}")
