@@ -146,9 +146,8 @@ pytest:
 
 # Both configurations run at once and each log is printed when its run has
 # ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
-# core, the modulator's on every other core, one run per core. More runs than
-# cores cost more than wall time: eleven copies of one deck on eight cores
-# each reported 1.7 times the analysis time of a copy alone.
+# core, the modulator's on every other core, one run per core, each deck on
+# one ngspice thread (failure note on CI time).
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \

@@ -34,6 +34,10 @@
 * iterations and time points, which ampwell.speed adds up.
 
 .control
+* One thread per run: ngspice's default of two OpenMP threads took 39% more
+* CPU time for 28% less wall time (failure note on CI time), and CI runs one
+* simulation per core.
+set num_threads=1
 save $keep
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,7 @@ CBIT   bit   0 3f
 .options method=gear
 
 .control
+set num_threads=1
 save v(bit)
 tran 10n 7.8125u
 rusage all

@@ -9,6 +9,7 @@
 .options method=gear
 
 .control
+set num_threads=1
 save v(dout)
 tran 10n 7.8125u
 rusage all

@@ -16,6 +16,7 @@
 .options method=gear
 
 .control
+set num_threads=1
 save v(dout) v(sdo) v(tdone)
 tran 10n 417.8125u
 set wr_singlescale

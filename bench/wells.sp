@@ -21,6 +21,7 @@ XDC  cmfb   0  ddnwpsub w=14u  l=8.4u
 XDB  boot   0  ddnwpsub w=4u   l=3u
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let quant_ff = -imag(i(vq))/(2*pi*1meg)*1e15
 let tail_ff  = -imag(i(vt))/(2*pi*1meg)*1e15

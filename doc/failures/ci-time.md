@@ -148,3 +148,38 @@ faults of the modulator caught, and `make topcheck` met but for the three
 listed test-mode cases. It took 2430 s wall and 14828 s of user CPU (247
 minutes) on 8 cores, still over 200. The quantiser offset sigma read
 5.80 mV, 5.62 mV and 6.05 mV at tt, ss_cold and ff_hot.
+
+## 7. Two threads in every modulator run
+
+Cause. ngspice 45 here is built with OpenMP and runs two threads unless a
+deck sets `num_threads`. The block benches set one thread, but the decks of
+the segment chain (the DC, start-up, speed, long, dout, sweep and duty
+decks, the agreement's transistor run and the test-mode chain) and three
+short decks did not. The 20-clock analog deck (speed_analog at tt, the deck
+that signoff wrote, rerun by hand with `rusage all`) took 31.64 s of user
+CPU in 16.34 s wall with two threads and 22.78 s in 22.85 s with one, the
+same 18309 Newton iterations: two threads cost 39% more CPU for 28% less
+wall time. In CI, seven such runs at once put fourteen threads on the
+cores, so the DC runs took 2.2 to 2.5 ms per Newton iteration of wall time.
+
+Fix. bench/segments.spice, speed_analog, speed_rtl, testmode_icarus and
+wells set one thread, as the block benches did. dc_zero at tt alone
+(`signoff sim ... dc_zero --corner tt -j 1`) then took 556 s of user CPU
+for the same 335592 Newton iterations as in CI, 1.66 ms each, segment
+loads included. Seven copies of the 20-clock deck at once, one thread each,
+took 25.6 s to 34.8 s of user CPU each (mean 28.3 s) against 26.1 s alone.
+The Makefile's note on eleven copies at 1.7 times the time of one was
+measured with two threads a run and is dropped.
+
+method=trap was tried again on the whole decks, one run each (`signoff
+sim` of dc_zero at tt, dc_neg at ss_cold and dc_pos at ff_hot, in a copy
+with `.options method=trap`). It took 36% to 40% fewer Newton iterations
+(199791 against 335592 at tt), gave the same ones densities at tt and
+ss_cold and 0.749576 against 0.749637 at ff_hot, and 121.36 uW against
+121.24 uW. But DOUT, the kit's flip-flop after the bit, lost its clocked
+behaviour: at tt it changed 78 times against 147 with gear, missed about
+70 rising CLK edges and changed 10 times 20 ns to 40 ns after one, so 92 of
+287 clocks held the wrong DOUT (1 with gear). trap is not used.
+`.options itl4=30` changed no Newton iteration count, so no time point is
+rejected for Newton's iteration limit; the rejected points are rejected
+for truncation error.
