@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -29,6 +30,19 @@ SEED = 1
 LEVELS = ("ip/wires.spice", "ip/integrator.spice", "ip/ampwell.spice")
 FIXTURES = ("bench/modulator.spice", "bench/bitreg.spice", "bench/dc_run.spice")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+# The dc_pos bench runs this same deck at each corner. Where a sign-off run
+# holds that bench's run at the same corner, with the same netlist and
+# header, its transistor run is read instead of simulated again: one
+# transistor run, as the plan has it, not two of the same deck. A dc_pos run
+# still going is waited for, at most WAITS times POLL_S seconds; where there
+# is none, or it is not the same deck, or it did not reach its end, the
+# bench runs its own.
+DC_BENCH = "dc_pos"
+WAITS = 180
+POLL_S = 10.0
+ENDED = re.compile(r"^restarts = (\d+)", re.M)
 
 
 class AgreementError(RuntimeError):
@@ -85,6 +99,88 @@ def run_modulator(run, cost):
     return int(found[-1]), text
 
 
+def subcircuits(text):
+    """Each .subckt of a netlist by name, as its lines without comments."""
+    found, name, body = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            name, body = words[1].lower(), []
+        if name is not None:
+            body.append(line.rstrip())
+            if words[0].lower() == ".ends":
+                found[name] = body
+                name = None
+    return found
+
+
+def same_deck(folder, run):
+    """Why the dc_pos run in folder is not this bench's deck, or None if it is.
+
+    Every subcircuit of this bench's netlist must stand in the dc_pos run's
+    netlist line for line (signoff adds there the standard cells that the
+    deck uses, which this bench reads from the kit), every line of the
+    header must stand in the dc_pos deck before its netlist, and the deck
+    must set the same input."""
+    deck_path = Path(folder) / "run.sp"
+    cells_path = Path(folder) / "cells.spice"
+    if not deck_path.is_file() or not cells_path.is_file():
+        return "it has no run.sp and cells.spice"
+    ours = subcircuits(Path(run["netlist"]).read_text(errors="replace"))
+    theirs = subcircuits(cells_path.read_text(errors="replace"))
+    if not ours:
+        return "this bench's netlist holds no subcircuit"
+    for name, body in ours.items():
+        if theirs.get(name) != body:
+            return f"its netlist's {name} differs"
+    deck = deck_path.read_text(errors="replace").splitlines()
+    try:
+        head = deck[:deck.index(".include cells.spice")]
+    except ValueError:
+        return "its deck does not include cells.spice"
+    for line in Path(run["header"]).read_text().splitlines():
+        if line.strip() and not line.startswith("*") and line not in head:
+            return f"its deck lacks the header line '{line.strip()}'"
+    if f".param fs={FULL_SCALE_INPUT}" not in deck:
+        return f"its deck does not set fs={FULL_SCALE_INPUT}"
+    return None
+
+
+def shared_run(run, cost, waits=WAITS, poll_s=POLL_S):
+    """The dc_pos run of this corner in the same sign-off run, once it has
+    ended: (folder, restarts, log text), or None with the reason printed."""
+    folder = Path(run["folder"])
+    dc_folder = folder.parent.parent / DC_BENCH / folder.name
+    if not dc_folder.is_dir():
+        print(f"note: no {DC_BENCH} run at {folder.name} beside this one, so the transistor run is this bench's own")
+        return None
+    reason = same_deck(dc_folder, run)
+    if reason:
+        print(f"note: the {DC_BENCH} run at {folder.name} is not this deck ({reason}), so the transistor run is this bench's own")
+        return None
+    log = dc_folder / "run.log"
+    for _ in range(waits + 1):
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        found = ENDED.findall(text)
+        if found:
+            break
+        time.sleep(poll_s)
+    else:
+        print(f"note: the {DC_BENCH} run at {folder.name} had not ended after {waits} waits of {poll_s:g} s, so the transistor run is this bench's own")
+        return None
+    try:
+        transistor_density(dc_folder)
+        newton = speed.iterations(text)["newton"]
+    except Exception as error:
+        print(f"note: the {DC_BENCH} run at {folder.name} cannot be read ({error}), so the transistor run is this bench's own")
+        return None
+    cost["transistor_newton"] = newton
+    print(f"note: the transistor run is the {DC_BENCH} run at {folder.name}, the same deck and netlist, read from {dc_folder}")
+    return dc_folder, int(found[-1]), text
+
+
 def transistor_density(folder):
     """Ones density of the bit as the DC benches read it (ampwell.post)."""
     table = post.run_table(str(folder), "bits.txt")
@@ -111,9 +207,14 @@ def main():
     try:
         run = characterise.environment()
         values, cost = bench.fit(run)
-        restarts, _ = run_modulator(run, cost)
+        shared = shared_run(run, cost)
+        if shared:
+            transistor_folder, restarts, _ = shared
+        else:
+            restarts, _ = run_modulator(run, cost)
+            transistor_folder = run["folder"]
         print(f"restarts = {restarts}")
-        transistors = transistor_density(run["folder"])
+        transistors = transistor_density(transistor_folder)
         model = model_density(values)
     except Exception as error:
         traceback.print_exc()
@@ -122,7 +223,8 @@ def main():
     print(f"note: {bench.NOISE_LABEL}")
     bench.report(values, cost)
     print(f"transistor_newton_iterations = {cost['transistor_newton']}")
-    print(f"transistor_cpu_s = {cost['transistor_cpu_s']:.1f}")
+    if "transistor_cpu_s" in cost:
+        print(f"transistor_cpu_s = {cost['transistor_cpu_s']:.1f}")
     print(f"density_transistors = {transistors:.6f}")
     print(f"density_model = {model:.6f}")
     print(f"density_delta = {abs(transistors - model):.6f}")
