@@ -183,3 +183,11 @@ behaviour: at tt it changed 78 times against 147 with gear, missed about
 `.options itl4=30` changed no Newton iteration count, so no time point is
 rejected for Newton's iteration limit; the rejected points are rejected
 for truncation error.
+
+The offset search was also tried starting in the reset phase, so that each
+of its transients ends after four decisions instead of four and a half
+(`signoff sim signoff/ampwell.toml qoffset --corner tt --samples 30`, in a
+work copy of commit c2235bc). Sample 20 stopped with "Timestep too small"
+at 1.002 us (trouble with node ibias), the stop of the failure note on the
+modulator transient stopping with NaN, so the change was dropped: a
+different sequence of time steps meets that stop in other samples.
