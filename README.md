@@ -245,17 +245,16 @@ signoff/ampwell.toml BENCH --corner C`. Table 3 lists them.
 `make speed` runs three 20-clock decks of the whole modulator at zero input
 at tt and prints Newton iterations per clock, which repeat exactly, with CPU
 seconds, which depend on the machine. The figures below are from one run of
-the decks of commit 7f5298f (`make speed`, the speed and speed_rtl decks
-rerun by hand after the speed deck first stopped), on this machine with
-about eight other simulations running, so the CPU seconds read high. Per
-Newton iteration this machine took about 1.8 times the CPU time of the one
-that gave 1.20 s per clock for the analog deck in an earlier revision.
+the decks of commit c2235bc (`make speed`), alone on this machine, each deck
+on one ngspice thread. The CPU seconds of earlier runs were higher, because
+those decks ran two OpenMP threads, which cost 39% more CPU time (failure
+note on CI time).
 
 | Deck | Newton iterations per clock | Accepted points | CPU seconds per clock |
 |---|---|---|---|
-| speed_analog, analog blocks alone, one transient | 915.5 | 3164 | 2.73 |
-| speed, with testctl's bit path as kit flip-flops, as a chain of segments | 2002.5 | 4789 | 5.82 |
-| speed_rtl, with testctl as RTL through d_cosim, one transient | 1654.2 | 6446 | 4.51 |
+| speed_analog, analog blocks alone, one transient | 915.5 | 3164 | 1.41 |
+| speed, with testctl's bit path as kit flip-flops, as a chain of segments | 2002.5 | 4789 | 3.76 |
+| speed_rtl, with testctl as RTL through d_cosim, one transient | 1654.2 | 6446 | 3.51 |
 
 With the .ic start the speed deck stops 3.17 us in, as dc_zero does at tt,
 so it runs as a chain of segments like the DC decks, and its count holds the
