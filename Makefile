@@ -148,14 +148,17 @@ pytest:
 
 # Both configurations run at once and each log is printed when its run has
 # ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
-# core, the modulator's on every other core, one run per core, each deck on
-# one ngspice thread (failure note on CI time). On two cores the modulator's
-# takes both, beside the quantiser's for its first quarter of an hour, since
-# it alone would not end within CI's two hours on one.
+# core, the modulator's on at most three, one run per core, each deck on one
+# ngspice thread (failure note on CI time). With eight runs at once on this
+# machine's eight cores each DC run took 1.5 to 1.7 times the time per
+# Newton iteration of a run alone, so more runs at once cost CPU time that a
+# two-core machine does not have. On two cores the modulator's takes both,
+# beside the quantiser's for its first quarter of an hour, since it alone
+# would not end within CI's two hours on one.
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    case $$config in *quantiser*) cores=1;; *) cores=$$(( $$(nproc) > 2 ? $$(nproc) - 1 : $$(nproc) ));; esac; \
+	    case $$config in *quantiser*) cores=1;; *) cores=$$(( $$(nproc) > 4 ? 3 : $$(nproc) > 2 ? $$(nproc) - 1 : $$(nproc) ));; esac; \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run $$config -j $$cores > build/logs/signoff-$$name.log 2>&1 & \
 	    pids="$$pids $$!"; \
