@@ -150,9 +150,10 @@ pytest:
 # ended: the quantiser's (DRC, LVS, extraction and a few short runs) on one
 # core, the modulator's on at most three, one run per core, each deck on one
 # ngspice thread (failure note on CI time). With eight runs at once on this
-# machine's eight cores each DC run took 1.5 to 1.7 times the time per
-# Newton iteration of a run alone, so more runs at once cost CPU time that a
-# two-core machine does not have. On two cores the modulator's takes both,
+# machine's eight cores CI took 240 CPU-minutes, with four at once 194, so
+# more runs at once cost CPU time that a two-core machine does not have; the
+# machine's own speed also varied within each run. On two cores the
+# modulator's takes both,
 # beside the quantiser's for its first quarter of an hour, since it alone
 # would not end within CI's two hours on one.
 signoff: rtl layout

@@ -379,11 +379,11 @@ other block. Table 5 names the runs.
        commit a88b815, one run folder for tt and one for ss_cold and
        ff_hot.
    * - CI
-     - ``.ci/run`` of commit af3462e in a fresh clone with an empty HOME:
+     - ``.ci/run`` of commit 0bcd0c1 in a fresh clone with an empty HOME:
        ``signoff run signoff/ampwell.toml``, whose model and agreement
        benches characterise the blocks at each corner (quantiser extracted,
-       OTAs schematic), and whose agreement bench makes its own transistor
-       run of the whole modulator.
+       OTAs schematic), and whose agreement bench takes as its transistor
+       run the dc_pos run at the same corner, the same deck and netlist.
 
 Table 6 gives the figures at each corner. A limit that the specification
 sets at one corner is given with that corner.

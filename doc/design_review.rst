@@ -266,10 +266,26 @@ lose margin or leave behaviour undefined.
      - CI spent 160 CPU-minutes on 8 cores with the test-mode run cut
        short. CI's limit is 120 minutes, and a machine may have 2 cores.
      - S
-     - qoffset searches with a 10 ns largest step, and the quantiser's own
-       configuration runs the trip search and resolve run alone (failure
-       note on CI time). No row, corner or sample count changed.
-     - ``.ci/run`` prints the core count and the CPU time of the whole run.
-       The run of commit f86f269 took 266 CPU-minutes with the model,
-       agreement, logic and flow benches added, so the target is not met
-       yet (failure note on CI time, and the pending list).
+     - qoffset takes ten halvings at a 2 ns largest step, and the
+       quantiser's own configuration runs the trip search and resolve run
+       alone. Every deck runs on one ngspice thread, the agreement reads the
+       dc_pos run (C5), and the modulator's configuration runs at most three
+       simulations at once (failure note on CI time). No row, corner or
+       sample count changed.
+     - ``.ci/run`` prints the core count and the CPU time of the whole run:
+       ``.ci/run`` of commit 0bcd0c1 took 194 CPU-minutes (11661 s user)
+       and 3823 s wall on 8 cores, green; the run of commit f9393d8, with
+       eight simulations at once, took 240.
+   * - C5
+     - The agreement bench ran the dc_pos deck again at each corner, the
+       same 288 clocks to the same Newton iteration, about a sixth of CI's
+       CPU time.
+     - M
+     - Where the sign-off run holds the dc_pos run at the same corner, with
+       the same subcircuits, header and input, the agreement reads its
+       bitstream; otherwise it simulates its own. A fault on the model still
+       reruns no transistor run.
+     - ``agreement`` prints which run it read; unit tests hold the deck
+       comparison. In ``.ci/run`` of commit f9393d8 all three agreement runs
+       read their dc_pos runs and gave density_delta 0.000000, 0.000061 and
+       0.000182, as their own runs had.

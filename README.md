@@ -56,12 +56,12 @@ commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
 failure note). Figures marked "earlier run" come from the sign-off run of
-commit da4585d. Figures marked (c) come from `.ci/run` of commit af3462e in a
+commit da4585d. Figures marked (c) come from `.ci/run` of commit 0bcd0c1 in a
 fresh clone with an empty HOME (signoff's report of `signoff run
 signoff/ampwell.toml`): the model's figures come from block simulations of
 the extracted quantiser and the schematic OTAs, and the agreement's
-transistor run simulates the extracted quantiser and every other block from
-its schematic. (t) is `make testmode-full` on the decks of commit b247a9d,
+transistor run, the dc_pos run at the same corner, simulates the extracted
+quantiser and every other block from its schematic. (t) is `make testmode-full` on the decks of commit b247a9d,
 the test-mode deck to TDONE with testctl through Verilator, read from the
 joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
@@ -218,7 +218,7 @@ signoff/ampwell.toml BENCH --corner C`. Table 3 lists them.
 | switches | bootstrapped and reference switches | boot_ron_kohm, dac_ron_kohm |
 | lshift | level shifter at both supply crossings | errors, delay_ns |
 | model (command) | quantiser (extracted), qlatch, both OTAs with bias and their switches, then the Python model | peak_sndr_db, peak_dbfs, the fitted parameters |
-| agreement (command) | its own characterisation, one whole-modulator run at +0.5 of full scale, the model at the same input | density_delta, restarts |
+| agreement (command) | its own characterisation; one whole-modulator run at +0.5 of full scale, which is the dc_pos run of the same sign-off run at that corner where that run holds the same deck and netlist, and otherwise its own; the model at the same input | density_delta, restarts |
 | logic (command) | testctl in Icarus against the model's bitstreams, its reset test, Verilator lint and build | failures, reset_unknown |
 | flow (command) | testctl through the OpenROAD flow with sg13g2_stdcell | route_violations, setup and hold slack at the slow and fast corners |
 | dout | the DC deck at chgtol 1e-16 (`make dout`, outside CI) | latch_mismatches, bit_mismatches, dout_mismatches, dout_ones_error |
@@ -265,7 +265,15 @@ with testctl as RTL take about twice the accepted points of the analog deck,
 because any XSPICE device does that (the CI-time failure note).
 
 `.ci/run` prints the core count and the CPU time of everything that `make
-test` waited for. In `.ci/run` of commit af3462e in a fresh clone on this machine's 8 cores it took 2430 s wall and 14828 s of user CPU (247 minutes), with the test-mode deck in Icarus stopping at 37.9 us. That misses the 200 CPU-minutes within which CI fits a two-core machine, and the list of pending items says so. The nine DC runs and the three agreement runs take about two thirds of it (failure note on CI time).
+test` waited for. In `.ci/run` of commit 0bcd0c1 in a fresh clone on this
+machine's 8 cores it took 3823 s wall and 11661 s of user CPU (194 minutes),
+with the test-mode deck in Icarus stopping at 37.9 us: within the 200
+CPU-minutes in which CI fits a two-core machine, by a small margin, and over
+the 30 minutes that the specification aims at, which the pending list
+keeps. Every deck runs on one ngspice thread, the agreement bench reads the
+dc_pos run of the same sign-off run, and the modulator's configuration runs
+at most three simulations at once; with eight at once (commit f9393d8) CI
+took 240 CPU-minutes (failure note on CI time).
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
 deck, which every deck misses. The clock generator costs about a third of

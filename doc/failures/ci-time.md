@@ -191,3 +191,43 @@ work copy of commit c2235bc). Sample 20 stopped with "Timestep too small"
 at 1.002 us (trouble with node ibias), the stop of the failure note on the
 modulator transient stopping with NaN, so the change was dropped: a
 different sequence of time steps meets that stop in other samples.
+
+## 8. One thread, one transistor run for the agreement, and fewer runs at once
+
+Two cuts went into commit f9393d8: one ngspice thread in every deck
+(section 7), and the agreement bench reading the dc_pos run of the same
+sign-off run at the same corner, where that run holds the same deck and
+netlist, instead of simulating the same 288 clocks again (the same 304979,
+315133 and 331545 Newton iterations at tt, ss_cold and ff_hot; the bench
+checks the netlist's subcircuits, the header and the input before it reads
+the run, and runs its own where any differs). The quantiser's sign row now
+runs at the resolve row's three common modes, which dropped the three runs
+at the deck's default common mode. Its `.ci/run` in a fresh clone was
+green: SIGNOFF OPEN on the modulator's configuration (36 of 47 spec items,
+every failure on the pending list, both faults caught), SIGNOFF PASS on the
+quantiser's, `make topcheck` met but for the three listed test-mode cases,
+and every agreement run read its dc_pos run. It took 2074 s wall and
+14378 s of user CPU (240 minutes) on 8 cores.
+
+The agreement's transistor runs went from 2263 s to 279 s, but the DC runs
+took longer per Newton iteration than alone: 2.49 to 2.80 ms of wall time
+at one CPU each, against 1.66 ms for dc_zero at tt alone (556 s of user
+CPU, about 1.5 s of it per segment load). Eight copies of the 20-clock
+speed deck at once took 1.22 times the CPU time of one alone, four at once
+1.15 times, and the same deck alone took 69.9 s and 78.4 s twenty minutes
+apart, so this machine's CPU time per Newton iteration depends on what else
+runs. The modulator's configuration now runs at most three simulations at
+once beside the quantiser's (two on a two-core machine).
+
+`.ci/run` of commit 0bcd0c1, which runs at most three of the modulator's
+simulations at once beside the quantiser's, in a fresh clone with an empty
+HOME, was green with the same verdicts and figures: SIGNOFF OPEN on the
+modulator's configuration (36 of 47 spec items, every failure on the
+pending list, both faults caught), SIGNOFF PASS on the quantiser's, every
+agreement run read from its dc_pos run, `make topcheck` met but for the
+three listed test-mode cases. It took 3823 s wall and 11661 s of user CPU
+(194 minutes) plus 78 s of system CPU on 8 cores, under the 200 minutes. The
+margin is small and the figure is not exact: within that one run the DC
+runs took 1.89 to 2.62 ms of wall time per Newton iteration, at one CPU
+each, the three dc_pos runs at the low end. The wall time, 64 minutes, is
+over the 30 minutes that the specification aims at.
