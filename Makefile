@@ -153,9 +153,8 @@ pytest:
 # machine's eight cores CI took 240 CPU-minutes, with four at once 194, so
 # more runs at once cost CPU time that a two-core machine does not have; the
 # machine's own speed also varied within each run. On two cores the
-# modulator's takes both,
-# beside the quantiser's for its first quarter of an hour, since it alone
-# would not end within CI's two hours on one.
+# modulator's takes both, beside the quantiser's for its first quarter of an
+# hour, since it alone would not end within CI's two hours on one.
 signoff: rtl layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \

@@ -91,7 +91,7 @@ def run_modulator(run, cost):
     text = (folder / LOG).read_text(errors="replace")
     if result.returncode != 0:
         raise AgreementError(f"ngspice exited {result.returncode} on the modulator deck")
-    found = re.findall(r"^restarts = (\d+)", text, re.M)
+    found = ENDED.findall(text)
     if not found:
         raise AgreementError(f"the modulator run printed no restart count; see {LOG}")
     counts = speed.iterations(text)
@@ -150,7 +150,7 @@ def same_deck(folder, run):
 
 def shared_run(run, cost, waits=WAITS, poll_s=POLL_S):
     """The dc_pos run of this corner in the same sign-off run, once it has
-    ended: (folder, restarts, log text), or None with the reason printed."""
+    ended: (restarts, ones density), or None with the reason printed."""
     folder = Path(run["folder"])
     dc_folder = folder.parent.parent / DC_BENCH / folder.name
     if not dc_folder.is_dir():
@@ -171,14 +171,14 @@ def shared_run(run, cost, waits=WAITS, poll_s=POLL_S):
         print(f"note: the {DC_BENCH} run at {folder.name} had not ended after {waits} waits of {poll_s:g} s, so the transistor run is this bench's own")
         return None
     try:
-        transistor_density(dc_folder)
+        density_read = transistor_density(dc_folder)
         newton = speed.iterations(text)["newton"]
     except Exception as error:
         print(f"note: the {DC_BENCH} run at {folder.name} cannot be read ({error}), so the transistor run is this bench's own")
         return None
     cost["transistor_newton"] = newton
     print(f"note: the transistor run is the {DC_BENCH} run at {folder.name}, the same deck and netlist, read from {dc_folder}")
-    return dc_folder, int(found[-1]), text
+    return int(found[-1]), density_read
 
 
 def transistor_density(folder):
@@ -209,12 +209,11 @@ def main():
         values, cost = bench.fit(run)
         shared = shared_run(run, cost)
         if shared:
-            transistor_folder, restarts, _ = shared
+            restarts, transistors = shared
         else:
             restarts, _ = run_modulator(run, cost)
-            transistor_folder = run["folder"]
+            transistors = transistor_density(run["folder"])
         print(f"restarts = {restarts}")
-        transistors = transistor_density(transistor_folder)
         model = model_density(values)
     except Exception as error:
         traceback.print_exc()

@@ -294,8 +294,8 @@ def test_an_ended_dc_run_is_read(tmp_path, monkeypatch):
     run, dc = signoff_tree(tmp_path, log=RUSAGE + "restarts = 3\n")
     monkeypatch.setattr(agreement, "transistor_density", lambda folder: 0.75)
     cost = {}
-    folder, restarts, _ = agreement.shared_run(run, cost, waits=0, poll_s=0)
-    assert folder == dc
+    restarts, density = agreement.shared_run(run, cost, waits=0, poll_s=0)
+    assert density == 0.75
     assert restarts == 3
     assert cost["transistor_newton"] == 120
 
