@@ -99,23 +99,6 @@ def run_modulator(run, cost):
     return int(found[-1]), text
 
 
-def subcircuits(text):
-    """Each .subckt of a netlist by name, as its lines without comments."""
-    found, name, body = {}, None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            name, body = words[1].lower(), []
-        if name is not None:
-            body.append(line.rstrip())
-            if words[0].lower() == ".ends":
-                found[name] = body
-                name = None
-    return found
-
-
 def same_deck(folder, run):
     """Why the dc_pos run in folder is not this bench's deck, or None if it is.
 
@@ -128,8 +111,8 @@ def same_deck(folder, run):
     cells_path = Path(folder) / "cells.spice"
     if not deck_path.is_file() or not cells_path.is_file():
         return "it has no run.sp and cells.spice"
-    ours = subcircuits(Path(run["netlist"]).read_text(errors="replace"))
-    theirs = subcircuits(cells_path.read_text(errors="replace"))
+    ours = characterise.subcircuits(Path(run["netlist"]).read_text(errors="replace"))
+    theirs = characterise.subcircuits(cells_path.read_text(errors="replace"))
     if not ours:
         return "this bench's netlist holds no subcircuit"
     for name, body in ours.items():

@@ -154,6 +154,23 @@ def figure(figures, name, deck):
 # Capacitors
 # -----------------------------------------------------------------------------
 
+def subcircuits(text):
+    """Each .subckt of a netlist by name, as its lines without comments."""
+    found, name, body = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            name, body = words[1].lower(), []
+        if name is not None:
+            body.append(line.rstrip())
+            if words[0].lower() == ".ends":
+                found[name] = body
+                name = None
+    return found
+
+
 CAPACITOR = re.compile(r"^(XC[SF][PN])\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
 
 
@@ -161,20 +178,16 @@ def capacitor_sizes(root):
     """w and l of Cs and Cf in each integrator level; both sides must match."""
     path = Path(root) / "ip/integrator.spice"
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise CharacterisationError(f"cannot read {path}: {error}") from error
-    sizes, sides, level = {}, {}, None
-    for line in lines:
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            level = words[1].lower()
-            continue
-        if words[:1] == [".ends"]:
-            level = None
-            continue
-        match = CAPACITOR.match(line.strip())
-        if match and level in ("integ1", "integ2"):
+    sizes, sides = {}, {}
+    levels = subcircuits(text)
+    for level in ("integ1", "integ2"):
+        for line in levels.get(level, []):
+            match = CAPACITOR.match(line.strip())
+            if not match:
+                continue
             key = f"{match.group(1)[2].lower()}{level[-1]}"
             sides.setdefault(key, set()).add(match.group(1)[3].lower())
             size = (match.group(2), match.group(3))
