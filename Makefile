@@ -111,13 +111,29 @@ long: rtl layout
 	done; exit $$status
 
 # The test-mode deck that reaches TDONE, as a chain of segments with testctl
-# through Verilator: about 60 CPU-minutes on one core, so it runs here and
-# not in CI. signoff voids a run that went on from a checkpoint, so the rows
-# are held from the joined segments, with no listed miss.
+# through Verilator: about 60 CPU-minutes a corner on one core, so it runs
+# here and not in CI, the corners at once. signoff voids a run that went on
+# from a checkpoint, so the rows are held from the joined segments, with no
+# listed miss. The rows are set at tt; at another corner the figures are
+# printed at that corner's VDDD (signoff/ampwell.limits.toml), and a run that
+# does not reach TDONE fails.
+TESTMODE_CORNERS ?= tt
+
 testmode-full: rtl layout
-	@echo "Simulating the test mode at tt, 1068 clocks (about 60 CPU-minutes)"
-	@$(SIGNOFF) sim $(CONFIG) testmode --corner tt -j 1 -D testmode_deck=testmode --out build/testmode_full > build/testmode_full.log 2>&1 || true
-	@$(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs build/testmode_full --bench testmode --pending /dev/null
+	@echo "Simulating the test mode, 1068 clocks, at $(TESTMODE_CORNERS) (about 60 CPU-minutes a corner)"
+	@pids=""; for corner in $(TESTMODE_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner -j 1 -D testmode_deck=testmode --out build/testmode_full/$$corner > build/testmode_full-$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || true; done; status=0; \
+	for corner in $(TESTMODE_CORNERS); do \
+	    echo "$$corner:"; folder=build/testmode_full/$$corner; \
+	    if [ $$corner = tt ]; then \
+	        $(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs $$folder --bench testmode --pending /dev/null || status=1; \
+	    else \
+	        case $$corner in ss_cold) high=1.08;; ff_hot) high=1.32;; *) echo "error: no VDDD known for corner $$corner"; status=1; continue;; esac; \
+	        $(PYTHON) -m ampwell.post --folder $$folder/spec/testmode/$$corner --high $$high testmode || status=1; \
+	    fi; \
+	done; exit $$status
 
 # DOUT, the bit and the set-reset latch held to the quantiser's decision, at
 # the charge tolerance of bench/dout.sp: one run per corner, all three at
