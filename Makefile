@@ -12,6 +12,10 @@ TOP_BENCHES   := dc_neg dc_zero dc_pos testmode startup
 BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
 SAMPLED       := qoffset ota_offset
 
+# each corner's VDDD, as signoff/ampwell.limits.toml sets it, for the
+# figures that make reads outside signoff
+CORNER_VDDD := tt:1.2 ss_cold:1.08 ff_hot:1.32
+
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
@@ -99,7 +103,8 @@ sweep: rtl layout
 
 # 4096 clocks at zero input, one run folder per corner, all three at once.
 # signoff voids a run that went on from a checkpoint, so the clocks reached
-# are read from the joined segments.
+# and DOUT's ones density after the settling clocks are read from the joined
+# segments, at each corner's VDDD (signoff/ampwell.limits.toml).
 long: rtl layout
 	@pids=""; for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) long --corner $$corner -j 1 --out build/long/$$corner & \
@@ -107,7 +112,8 @@ long: rtl layout
 	done; status=0; for pid in $$pids; do wait $$pid || true; done; \
 	for corner in tt ss_cold ff_hot; do \
 	    echo "$$corner:"; grep -h "^restarts = " build/long/$$corner/spec/long/$$corner/run.log || true; \
-	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner reach --end 1600e-6 || status=1; \
+	    high=$$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"); \
+	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner --high $$high reach --end 1600e-6 || status=1; \
 	done; exit $$status
 
 # The test-mode deck that reaches TDONE, as a chain of segments with testctl
@@ -130,7 +136,7 @@ testmode-full: rtl layout
 	    if [ $$corner = tt ]; then \
 	        $(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs $$folder --bench testmode --pending /dev/null || status=1; \
 	    else \
-	        case $$corner in ss_cold) high=1.08;; ff_hot) high=1.32;; *) echo "error: no VDDD known for corner $$corner"; status=1; continue;; esac; \
+	        high=$$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"); \
 	        $(PYTHON) -m ampwell.post --folder $$folder/spec/testmode/$$corner --high $$high testmode || status=1; \
 	    fi; \
 	done; exit $$status
@@ -150,7 +156,7 @@ dout: rtl layout
 	for run in $(DOUT_RUNS); do \
 	    corner=$${run%%:*}; fs=$${run#*:}; folder=$$(echo build/dout/$$corner/spec/dout/$${corner}_fs_*); \
 	    echo "$$corner, fs = $$fs:"; grep -h "^restarts = " $$folder/run.log || true; \
-	    $(PYTHON) -m ampwell.post --folder $$folder --high $$(case $$corner in ss_cold) echo 1.08;; ff_hot) echo 1.32;; *) echo 1.2;; esac) held --full-scale $$fs || status=1; \
+	    $(PYTHON) -m ampwell.post --folder $$folder --high $$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p") held --full-scale $$fs || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------

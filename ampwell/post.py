@@ -181,11 +181,16 @@ def startup(arguments):
 # -----------------------------------------------------------------------------
 
 def reach(arguments):
+    """Clocks reached, and DOUT's ones density after the settling clocks."""
     table = run_table(arguments.folder, arguments.table)
     time = waveform.column(table, "time")
     if time[-1] < arguments.end:
         raise waveform.WaveformError(f"the run stopped at {time[-1]:.6g} s, before {arguments.end:.6g} s")
-    print(f"clocks = {int(time[-1] / waveform.PERIOD)}")
+    clocks = int(time[-1] / waveform.PERIOD)
+    at = waveform.after_rising_edges(clocks - 1)[density.SETTLE:]
+    shown = waveform.logic(time, waveform.column(table, "v(dout)"), at, high_level(arguments.high))
+    print(f"clocks = {clocks}")
+    print(f"dout_density = {np.mean(shown):.6f}")
 
 
 def main(argv=None):

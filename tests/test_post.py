@@ -203,3 +203,50 @@ def test_held_without_the_latch_fails(tmp_path):
     del columns["xdut.d"]
     write_levels(tmp_path / "bits.txt", columns, 300)
     assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "held", "--full-scale", "0.5"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Long runs
+# -----------------------------------------------------------------------------
+
+def long_dout(count):
+    """All ones over the settling clocks, then one clock in four high."""
+    dout = (np.arange(count) % 4 == 0).astype(int)
+    dout[:32] = 1
+    return dout
+
+
+def test_reach_figures(tmp_path, capsys):
+    count = 420
+    write_levels(tmp_path / "bits.txt", {"dout": long_dout(count)}, count)
+    end = f"{count * waveform.PERIOD:.6e}"
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "reach", "--end", end]) == 0
+    values = figures(capsys)
+    assert values["clocks"] == count
+    # the settling clocks, all high, are left out
+    assert values["dout_density"] == pytest.approx(0.25, abs=0.005)
+
+
+def test_reach_reads_dout_low_as_zero(tmp_path, capsys):
+    count = 420
+    write_levels(tmp_path / "bits.txt", {"dout": 1 - long_dout(count)}, count)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "reach", "--end", "1e-6"]) == 0
+    assert figures(capsys)["dout_density"] == pytest.approx(0.75, abs=0.005)
+
+
+def test_reach_on_a_run_that_stopped_fails(tmp_path):
+    count = 420
+    write_levels(tmp_path / "bits.txt", {"dout": long_dout(count)}, count)
+    end = f"{(count + 2) * waveform.PERIOD:.6e}"
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "reach", "--end", end]) == 1
+
+
+def test_reach_without_dout_fails(tmp_path):
+    write_levels(tmp_path / "bits.txt", {"bit": long_dout(420)}, 420)
+    assert post.main(["--folder", str(tmp_path), "--high", str(HIGH), "reach", "--end", "1e-6"]) == 1
+
+
+def test_reach_without_a_level_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    write_levels(tmp_path / "bits.txt", {"dout": long_dout(420)}, 420)
+    assert post.main(["--folder", str(tmp_path), "reach", "--end", "1e-6"]) == 1
