@@ -79,3 +79,22 @@ Table 2 gives attempt 3 at every corner from the same runs.
 | OTA 1 output common mode, worst of 30 seeds (ocm_abs_mv) | 23.0 mV | 22.1 mV | 24.6 mV |
 
 With this OTA the startup bench (`signoff sim signoff/ampwell.toml startup --corner C`) settles in 1.52 us at tt, 2.69 us at ss_cold and 0.35 us at ff_hot. The dc_zero deck at tt stops with "Timestep too small" at 12.3 us, and the same deck with the first-cut OTA stops at 10.7 us (the modulator transient stop note), so that stop is not the OTA's. The slew rate is not printed by either bench.
+
+## 9 OTA 1 Gain at the Fast, Hot, Low-Supply Crossing
+
+At ff_hot with VDD at 0.85 V, OTA 1 reaches 57.9 dB over its swing against the 60 dB design target, while OTA 2, the same circuit over a smaller swing, reaches 61.2 dB. The swing sets it. OTA 1 must swing 0.56 V differential, so at the ends each output comes within 0.14 V of a rail, where the second stage's NMOS driver or PMOS load is at 4.6 kT/q of drain-source voltage at 85 C, the edge of weak-inversion saturation. Table 3 gives the incremental gain across the swing, from the ota_loop deck that signoff wrote at that crossing, rerun in ngspice with the sweep written out (schematic, commit 4c13257). The gain holds 64 dB to within 0.1 V of the ends and falls in the last 70 mV.
+
+| Differential output | 0 | ±0.20 V | ±0.40 V | ±0.50 V | ±0.56 V |
+|---|---|---|---|---|---|
+| OTA 1 incremental gain | 64.7 dB | 64.7 dB | 64.0 dB | 61.8 dB | 57.2 dB |
+| Lower output, V | 0.423 | 0.324 | 0.226 | 0.176 | 0.142 |
+
+Table 4 gives the three recorded attempts, each run with `signoff sim signoff/ampwell.toml ota_loop` at tt, ss_cold, ff_hot and ff_hot with `--at vdd=0.85`, from the schematic, in a work copy of commit 4c13257.
+
+| Attempt | Change | OTA 1 gain at the crossing | Other effect |
+|---|---|---|---|
+| 1 | the resize of section 8 (commit f7f0cab) | 57.9 dB | the design |
+| 2 | cross-coupled pair 0.7 um wide instead of 0.65 um | 58.8 dB | 8% more cross-coupled transconductance, so by that ratio the cancellation at its worst corner rises from 73% toward 79% (not measured), closer to the negative conductance of section 7 where the first stage latches; not kept |
+| 3 | second-stage loads 84 um by 3 um instead of 56 um by 2 um | 58.2 dB | phase margins within 0.4 deg of the design; not kept, because it is still short of the target with half again the load area |
+
+A longer load barely helps, because the loss at the ends comes from the exponential saturation term of weak inversion, not from channel-length modulation. Only a lower swing or a higher supply would lift it, and the swing is set by the loop's coefficients. The target stays on the pending list with its best figure of the design, 57.9 dB. The modulator at this crossing met its ones row (crossing runs, section 5).
