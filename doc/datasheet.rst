@@ -783,6 +783,7 @@ best figure so far.
      - at least 60 dB (target)
      - 57.9 dB, schematic (range crossing runs).
 
-The pending list also holds the simulation time of the modulator (5.82
-CPU-seconds per clock at tt against 1.2 s), the CI time, and the 4096-clock
+The pending list also holds the simulation time of the modulator (3.76
+CPU-seconds per clock at tt with the bit path against 1.2 s, ``make speed``
+on the decks of commit c2235bc), the CI time, and the 4096-clock
 runs, which concern the verification and not the product.

@@ -231,3 +231,45 @@ margin is small and the figure is not exact: within that one run the DC
 runs took 1.89 to 2.62 ms of wall time per Newton iteration, at one CPU
 each, the three dc_pos runs at the low end. The wall time, 64 minutes, is
 over the 30 minutes that the specification aims at.
+
+## 9. Why CI stays over 45 minutes
+
+The wall time of CI on eight cores is set by how many simulations run at
+once, and its CPU time by what each run costs at that load. To bound both,
+copies of the 20-clock analog deck (speed_analog at tt, the deck that signoff
+wrote at commit 3674060, 18309 Newton iterations each) were run 1, 3, 6 and
+8 at a time on this machine, then one alone again, with nothing else
+running. Table 9 gives the user CPU time of each copy.
+
+| Copies at once | User CPU seconds per copy | Mean |
+|---:|---|---:|
+| 1 | 24.92 | 24.9 |
+| 3 | 26.53, 25.15, 24.95 | 25.5 |
+| 6 | 29.17, 26.40, 26.40, 27.80, 26.60, 26.23 | 27.1 |
+| 8 | 29.44, 27.64, 33.74, 27.82, 31.06, 28.71, 31.22, 28.29 | 29.7 |
+| 1, again | 26.30 | 26.3 |
+
+Six at once cost each run about 6% more than one alone, and eight at once
+about 16% more, on this quiet machine; in CI, with the quantiser's
+configuration and its layout checks beside, eight at once cost 24% more
+than three (section 8). In CI of commit 0bcd0c1 the modulator's runs summed
+to about 177 minutes of run time, 116 of them the nine DC runs, at three at
+once. Reaching 45 minutes of wall time needs at least five at once beside
+the quantiser's, and by the figures above the 194 CPU-minutes of that run
+would become about 200 to 210 at that load (an estimate; no such CI run was
+made), past the 200 that a two-core machine allows within CI's 120
+minutes. The 200 CPU-minutes are kept, with three runs at once, and the
+45 minutes are not met. They wait for a cheaper modulator deck, which the
+pending simulation-speed target also asks for.
+
+The largest single cost in the DC runs is testctl's bit path, two
+sg13g2_dfrbp_1 flip-flops and an inverter, 70 transistors beside the 266
+devices of the analog blocks that the kit's models evaluate through OSDI.
+Over the first 3.1 us at tt, before the stop that the speed deck meets, the
+analog deck took 6978 Newton iterations and 9.84 s of user CPU, and the
+same deck with bench/bitreg.spice 7721 iterations and 13.70 s (both decks
+run at once, commit 3674060). The bit path adds 11% to the iterations and
+26% to the cost of each one, since the load of every device is evaluated at
+every iteration and takes 91% of the analysis time (28.1 s of 30.9 s in the
+speed_analog run with `rusage all`). It is the logic that acts during the
+run, so it stays.
