@@ -16,7 +16,7 @@ VB   boot   0  dc 1.5    ac 1
 * the quantiser's two drawn wells per input, 7.68 um x 2.97 um each
 XDQ1 quant  0  ddnwpsub w=7.68u l=2.97u
 XDQ2 quant  0  ddnwpsub w=7.68u l=2.97u
-XDT  tail   0  ddnwpsub w=40u  l=8u
+XDT  tail   0  ddnwpsub w=65u  l=14u
 XDC  cmfb   0  ddnwpsub w=14u  l=8.4u
 XDB  boot   0  ddnwpsub w=4u   l=3u
 
@@ -32,7 +32,7 @@ print quant_ff tail_ff cmfb_ff boot_ff
 * estimates held beside the quantiser, and in ota and bootsw
 let errors = vector(4)
 let errors[0] = abs(29/quant_ff - 1)*100
-let errors[1] = abs(59/tail_ff - 1)*100
+let errors[1] = abs(113/tail_ff - 1)*100
 let errors[2] = abs(29/cmfb_ff - 1)*100
 let errors[3] = abs(9/boot_ff - 1)*100
 let estimate_error_pct = vecmax(errors)

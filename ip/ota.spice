@@ -20,14 +20,17 @@ XMTAIL  tail  ibias vdd   vdd   sg13_lv_pmos w=64u  l=2u ng=16
 * ------------------------------------------------------------------------------
 
 * input pair, wells on the common source
-* Sized for offset (0.3 mV sigma of VT per device) and for weak inversion,
-* which keeps VSG near 0.45 V so the tail has 0.29 V at ss_cold.
-XM1     d1n   inp   tail  tail  sg13_lv_pmos w=60u  l=1u ng=12
-XM2     d1p   inn   tail  tail  sg13_lv_pmos w=60u  l=1u ng=12
+* Area for flicker noise: 225 um2 a device holds OTA 1's in-band noise
+* estimate under 8.8 uV at every corner, where 60 um2 gave 12.1 uV to
+* 13.0 uV. Deep weak inversion keeps VSG low, so the tail has 0.31 V at
+* ss_cold.
+XM1     d1n   inp   tail  tail  sg13_lv_pmos w=150u l=1.5u ng=30
+XM2     d1p   inn   tail  tail  sg13_lv_pmos w=150u l=1.5u ng=30
 * Well-to-substrate junctions are estimates entered as the kit's parasitic
-* capacitor, from ddnwpsub at the drawn well size (40 x 8 um here, 14 x 8.4 um
-* for each CMFB well), because signoff does not accept ddnwpsub in a cell.
-XDTAIL  tail  vss   cparasitic c=59f
+* capacitor, from ddnwpsub at the drawn well size (65 x 14 um here, two rows
+* of 30 fingers; 14 x 8.4 um for each CMFB well), because signoff does not
+* accept ddnwpsub in a cell.
+XDTAIL  tail  vss   cparasitic c=113f
 
 * CMFB-controlled loads
 * Wide for a low saturation voltage at ff_hot, where the first-stage outputs
@@ -56,13 +59,15 @@ XM7     outp  ibias vdd   vdd   sg13_lv_pmos w=56u  l=2u ng=14
 XM8     outn  ibias vdd   vdd   sg13_lv_pmos w=56u  l=2u ng=14
 
 * Miller capacitors with nulling resistors
+* 34 um square holds OTA 1's phase margin near 59 deg at ff_hot against the
+* larger input pair's transconductance.
 * About 5.2 kohm, 1.8 times 1/gm5 at tt, so the zero sits in the left half
 * plane near the second pole. A larger value lifts the high-frequency gain
 * floor (gm1 RZ) above one, and the open-loop gain no longer crosses 0 dB.
 XRZ1    d1n   zn    vss   rppd w=0.5u l=10u b=0
 XRZ2    d1p   zp    vss   rppd w=0.5u l=10u b=0
-XCC1    zn    outp  cap_cmim w=28u l=28u
-XCC2    zp    outn  cap_cmim w=28u l=28u
+XCC1    zn    outp  cap_cmim w=34u l=34u
+XCC2    zp    outn  cap_cmim w=34u l=34u
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
