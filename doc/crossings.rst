@@ -435,3 +435,54 @@ because signoff gives none for a run that stopped and went on.
      - 117.6
 
 The ones error meets its row at this crossing.
+
+6 Reruns After the Input-Pair Resize
+====================================
+
+The OTA's input pair was resized for noise at commit 6e12d86 (150 um by
+1.5 um a device, Miller capacitors 34 um square; OTA failure note, section
+10). Its ``ota_loop`` bench was run again at the three crossings that move
+it, with ``signoff sim CONFIG ota_loop SETTINGS --schematic`` and the
+configuration and settings of Table 1, at commit 6e12d86. Every figure meets
+its row or target, the two OTA gains of Table 3 among them. Table 6 gives
+the figures.
+
+.. list-table:: Table 6. ota_loop at the crossings after the resize, schematic, commit 6e12d86
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure
+     - Limit or target
+     - ff_hot_vdd_0v85
+     - ff_hot_rc_wcs
+     - ss_cold_rc_bcs
+   * - ota_loop.gain1_db
+     - at least 60 dB (target)
+     - 61.1
+     - 69.1
+     - 67.3
+   * - ota_loop.gain2_db
+     - at least 60 dB
+     - 63.7
+     - 64.8
+     - 68.5
+   * - ota_loop.pm1_deg
+     - at least 55 deg
+     - 58.6
+     - 68.9
+     - 64.4
+   * - ota_loop.pm2_deg
+     - at least 55 deg
+     - 80.8
+     - 83.4
+     - 82.7
+   * - ota_loop.cm1_pm_deg, cm2_pm_deg
+     - at least 45 deg
+     - 64.4, 69.0
+     - 67.7, 71.8
+     - 63.3, 67.7
+   * - ota_loop.tail_vsd_mv, pair_vsd_mv
+     - at least 150 mV
+     - 441.2, 214.6
+     - 554.0, 243.9
+     - 333.5, 192.5

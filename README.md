@@ -45,13 +45,13 @@ The loop is the Boser-Wooley structure with two delaying integrators
 
 Table 1 gives the figures with the run that made each. Figures marked (d)
 come from `signoff sim signoff/ampwell.toml BENCH --corner C` at commit
-dbb7a68, one run folder per run, with the extracted quantiser and every
+6e12d86, one run folder per run, with the extracted quantiser and every
 other block from its schematic; the DC and start-up figures were read from
-the joined segments by `python3 -m ampwell.post` of commit c57fd3f, because
+the joined segments by `python3 -m ampwell.post` of that commit, because
 signoff gives none for a run that stopped and went on. The ones density is
 that of the bit that the capture flip-flop samples (see below). Figures marked (a)
 come from `signoff sim` of ota_loop and ota_offset (30 samples) at commit
-45878c9, schematic. The quantiser's own figures come from `make test` on
+6e12d86, schematic. The quantiser's own figures come from `make test` on
 commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
@@ -67,10 +67,10 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (d, 1 restart) | 0.000000 (d, 6 restarts) | 0.00030 (d, 2 restarts) | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0.000000 (d, 2 restarts) | 0.000000 (d, 3 restarts) | 0.000000 (d) | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (d, 1 restart) | 0.00012 (d) | 0.00036 (d, 1 restart) | `make dc_pos` |
-| Power from every supply, reference and bias source | at most 250 uW | 121.2 uW (d) | 110.0 uW (d) | 144.0 uW (d) | `make dc_zero` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000000 (d, 2 restarts) | 0.00012 (d, 1 restart) | 0.00024 (d, 3 restarts) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0.000000 (d, 1 restart) | 0.000000 (d, 4 restarts) | 0.000000 (d) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000000 (d, 3 restarts) | 0.00012 (d, 2 restarts) | 0.00024 (d) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 121.3 uW (d) | 110.1 uW (d) | 144.3 uW (d) | `make dc_zero` |
 | Test-mode code against the bits it counted | 0 LSB | 0 (t, 5 restarts); CI's Icarus deck stops at 37.9 us (pending) | | | `make testmode-full` |
 | TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | | | `make testmode-full` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | | | `make testmode-full` |
@@ -78,19 +78,19 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000000 (1 restart) (c) | 0.000061 (c) | 0.000182 (1 restart) (c) | `make agreement` |
 | testctl bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (c) | | | `make logic` |
 | testctl routed violations, worst setup and hold slack, 5% derate | 0, at least 0 ns | 0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast (c) | | | `make flow` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d, 2 restarts) | 2.69 us (d) | 0.35 us (d) | `make startup` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d) | 2.69 us (d) | 0.35 us (d) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
 | Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV (c) | 5.62 mV (c) | 6.05 mV (c) | `make qoffset` |
 | Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
-| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.59 mV (a) | 0.59 mV (a) | 0.59 mV (a) | `make ota_offset` |
-| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 23.0 mV (a) | 22.1 mV (a) | 24.6 mV (a) | `make ota_offset` |
-| OTA 2 DC gain, lowest over its swing | at least 60 dB | 67.8 dB (a) | 66.8 dB (a) | 61.7 dB (a) | `make ota_loop` |
-| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 70.7 and 78.0 deg (a) | 81.6 and 82.2 deg (a) | 59.6 and 72.9 deg (a) | `make ota_loop` |
-| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 58.6 and 63.1 deg (a) | 59.0 and 63.2 deg (a) | 57.4 and 62.6 deg (a) | `make ota_loop` |
-| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 404 and 228 mV (a) | 294 and 232 mV (a) | 578 and 218 mV (a) | `make ota_loop` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.47 mV (a) | 0.46 mV (a) | 0.46 mV (a) | `make ota_offset` |
+| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 23.5 mV (a) | 23.4 mV (a) | 24.5 mV (a) | `make ota_offset` |
+| OTA 2 DC gain, lowest over its swing | at least 60 dB | 71.2 dB (a) | 69.6 dB (a) | 64.0 dB (a) | `make ota_loop` |
+| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 68.6 and 83.5 deg (a) | 76.5 and 85.8 deg (a) | 59.0 and 81.0 deg (a) | `make ota_loop` |
+| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 65.7 and 69.7 deg (a) | 65.7 and 69.6 deg (a) | 65.2 and 69.7 deg (a) | `make ota_loop` |
+| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 415 and 216 mV (a) | 314 and 213 mV (a) | 580 and 217 mV (a) | `make ota_loop` |
 | Bootstrapped switch on-resistance | at most 2 kohm | 0.19 kohm | 0.30 kohm | 0.16 kohm | `make switches` |
 | Worst gate-oxide voltage of the bootstrapped switch | at most 1.2 V | 0.95 V | 0.88 V | 1.01 V | `make switches` |
 | Reference switch on-resistance | at most 3 kohm | 1.10 kohm (earlier run) | 2.10 kohm (earlier run) | 0.66 kohm | `make switches` |
@@ -143,9 +143,9 @@ decks starting with both integrators at VDD). The DC decks read the decision
 at the bit, where the capture flip-flop samples it, because the bit-path
 flip-flops can flip with no clock edge in the simulation; they print
 dout_mismatches, the clocks in which DOUT differs (failure note on false
-flip-flop flips). In the runs (d) DOUT differed in 0 to 11 of 287 clocks,
-most at ss_cold, where VDDD is 1.08 V; the four that were read one by one
-were flips with no clock edge.
+flip-flop flips). In the runs (d) DOUT differed in 1 to 8 of 287 clocks,
+most at ss_cold, where VDDD is 1.08 V. In earlier runs (commit dbb7a68) the
+four that were read one by one were flips with no clock edge.
 
 `make sweep` runs the whole modulator at tt for eight DC inputs from -0.9 to
 +0.9 of full scale. Table 2 gives each ones error from `signoff sim

@@ -20,8 +20,9 @@ input as i T / Cs1, far below that reading in the band.
 The noise copy now holds its summing nodes with silent 100 kohm resistors
 from the outputs and to the base level, so the run gives the OTA's input
 voltage noise alone. Its density falls as 1/f, and the estimate became
-12.1 µV at tt and 13.0 µV at ff_hot. Summing-node current noise is left out
-of the model.
+12.1 µV at tt and 13.0 µV at ff_hot, with the OTA's input pair of that time
+(the OTA failure note, section 10, gives the later resize). Summing-node
+current noise is left out of the model.
 
 ## 2 Slew Rate Read From the Wrong Part of the Step
 

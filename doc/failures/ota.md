@@ -97,4 +97,23 @@ Table 4 gives the three recorded attempts, each run with `signoff sim signoff/am
 | 2 | cross-coupled pair 0.7 um wide instead of 0.65 um | 58.8 dB | 8% more cross-coupled transconductance, so by that ratio the cancellation at its worst corner rises from 73% toward 79% (not measured), closer to the negative conductance of section 7 where the first stage latches; not kept |
 | 3 | second-stage loads 84 um by 3 um instead of 56 um by 2 um | 58.2 dB | phase margins within 0.4 deg of the design; not kept, because it is still short of the target with half again the load area |
 
-A longer load barely helps, because the loss at the ends comes from the exponential saturation term of weak inversion, not from channel-length modulation. Only a lower swing or a higher supply would lift it, and the swing is set by the loop's coefficients. The target stays on the pending list with its best figure of the design, 57.9 dB. The modulator at this crossing met its ones row (crossing runs, section 5).
+A longer load barely helps, because the loss at the ends comes from the exponential saturation term of weak inversion, not from channel-length modulation. The second stage cannot gain more there, so the first stage has to. The input-pair resize of section 10, made for noise, raises OTA 1's gain by 3 to 5 dB, and OTA 1 then reaches 61.1 dB at this crossing (same command, commit 6e12d86), which meets the target.
+
+## 10 OTA 1 In-Band Noise above the Budget
+
+The model's estimate of OTA 1's in-band input noise, from .noise of OTA 1 in its integrator feedback, was 12.1 uV at tt and ss_cold and 13.0 uV at ff_hot against the 8.8 uV of the plan's noise budget, mostly flicker noise. The input pair was 60 um by 1 um a device. Doubling its width alone lowered the input noise integrated from 1 Hz to 10 kHz from 14.1 uV to 10.2 uV, while twice the loads' width and length lowered it only to 13.3 uV, so the pair carries most of it (the model bench's noise deck of commit 0bcd0c1 at tt, rerun in ngspice with one device changed at a time). A larger pair also raises gm1 and so lowers OTA 1's phase margin, which the Miller capacitors restore.
+
+Table 5 gives the recorded attempts, each run with `signoff sim signoff/ampwell.toml ota_loop` at tt, ss_cold, ff_hot and ff_hot with `--at vdd=0.85`, and `signoff sim signoff/ampwell.toml model` at the three corners, schematic OTAs and extracted quantiser, in work copies of commit 4c13257 with the tail well's estimate of that commit.
+
+| Attempt | Input pair, Miller capacitors | Noise estimate (tt, ss_cold, ff_hot) | OTA 1 phase margin at ff_hot | OTA 1 gain at ff_hot, 0.85 V | Peak SNDR, model |
+|---|---|---|---|---|---|
+| design before | 60 um by 1 um, 28 um square | 12.1, 12.1, 13.0 uV | 59.6 deg | 57.9 dB | 80.8 to 81.3 dB |
+| 1 | 120 um by 1 um, 28 um square | not run | 53.3 deg, under the 55 deg row | 59.7 dB | not run |
+| 2 | 120 um by 1 um, 31 um square | 9.4, 9.6, 10.2 uV | 59.6 deg | 59.7 dB | 81.0 to 82.1 dB |
+| 3 | 120 um by 1.5 um, 32 um square | 8.7, 8.6, 9.4 uV | 57.8 deg | 61.1 dB | 80.9 to 81.9 dB |
+| 4 | 140 um by 1.5 um, 33 um square | 8.2, 8.1, 8.9 uV | 57.8 deg | 60.8 dB | 81.4 to 81.8 dB |
+| 5 | 160 um by 1.5 um, 33 um square | 7.9, 7.8, 8.6 uV | 56.0 deg | no figure: the DC sweep's first operating point failed | 81.5 to 82.2 dB |
+| 6 | 160 um by 1.5 um, 34 um square | 7.9, 7.7, 8.6 uV | 58.1 deg | no figure, as in 5 | 81.6 to 82.1 dB |
+| 7 | 150 um by 1.5 um, 34 um square | 8.0, 7.9, 8.7 uV | 59.0 deg | 61.1 dB | 81.5 to 82.2 dB |
+
+Attempt 7 is the design (commit 6e12d86). It meets the budget at every corner, by 1.2% at ff_hot, holds the phase margins of the previous design, and lifts OTA 1's gain at the low-supply crossing past 60 dB (section 9). The larger well of the pair is held as 113 fF, the kit's diode at a 65 um by 14 um well (bench wells), instead of 59 fF. Its cost is a slower OTA 1: the unity-gain frequency under the phase-2 load falls from 15.9 MHz to 12.1 MHz at tt and the slew rate at ss_cold from 14.3 V/us to 10.2 V/us, which the model takes in. Attempts 5 and 6 were dropped because the bench could not find their operating point at the crossing.
