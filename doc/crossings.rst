@@ -486,3 +486,11 @@ the figures.
      - 441.2, 214.6
      - 554.0, 243.9
      - 333.5, 192.5
+
+The whole modulator was run again at ff_hot with VDD at 0.85 V and VDDD at
+1.08 V, on +0.5 of full scale, with ``signoff sim signoff/ampwell.toml
+dc_pos --corner ff_hot --at vdd=0.85 --at vddd=1.08 --schematic`` at commit
+6e12d86. Its transient stopped three times and went on, and ``python3 -m
+ampwell.post`` of that commit gave from the joined segments a ones density
+of 0.749818 (error 0.000182, within its 0.02 row), 8 of 287 clocks in which
+DOUT differs, and 118.1 µW.
