@@ -360,6 +360,11 @@ other block. Table 5 names the runs.
        its registers carried across each boundary. Five segments stopped and
        ran again, and the rows were held from the joined segments by
        ``python3 -m ampwell.topcheck``.
+   * - T2
+     - ``make testmode-full TESTMODE_CORNERS="ss_cold ff_hot"`` on the decks
+       of commit 6e12d86: the same chain at ss_cold and ff_hot, where the
+       rows are not set. Both reached TDONE on edge 1058 with code 0
+       against 0 counted; 0 and 1 segments ran again.
    * - O1
      - ``make dout`` at commit 9ea19c0: the DC deck at chgtol 1e-16, once at
        each corner at the input of one DC bench.
@@ -764,7 +769,7 @@ best figure so far.
        with +0.5 of full scale at the pins
      - 0 LSB, 0 edges, at most 8 LSB
      - Met in run T1 (code 0 against 0 counted, TDONE on the 1058th edge),
-       outside CI. The test-mode deck that CI runs has testctl in Icarus,
+       outside CI. Run T2 gave the same at ss_cold and ff_hot. The test-mode deck that CI runs has testctl in Icarus,
        which cannot go on from a checkpoint, and stops, so these rows stay
        open as tool limits.
    * - Ones density errors, power and start-up (Table 6)

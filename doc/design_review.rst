@@ -240,7 +240,8 @@ lose margin or leave behaviour undefined.
        about 60 CPU-minutes, so CI keeps the Icarus deck and the chain runs
        in ``make testmode-full``.
      - ``make testmode-full`` on the decks of commit b247a9d: TDONE on edge
-       1058, code 0 against 0 counted, every test-mode row met.
+       1058, code 0 against 0 counted, every test-mode row met. At ss_cold
+       and ff_hot on the decks of commit 6e12d86 the same, outside the rows.
    * - C2
      - DOUT differed from the bit in 3 to 5 of 287 clocks in runs at the
        default charge tolerance, each change 38 ns to 76 ns after a rising
