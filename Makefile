@@ -13,8 +13,9 @@ BLOCK_BENCHES := quantiser ota_loop clkgen switches lshift
 SAMPLED       := qoffset ota_offset
 
 # each corner's VDDD, as signoff/ampwell.limits.toml sets it, for the
-# figures that make reads outside signoff
+# figures that make reads outside signoff; VDDD_OF prints that of $corner
 CORNER_VDDD := tt:1.2 ss_cold:1.08 ff_hot:1.32
+VDDD_OF     := echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"
 
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
@@ -112,8 +113,7 @@ long: rtl layout
 	done; status=0; for pid in $$pids; do wait $$pid || true; done; \
 	for corner in tt ss_cold ff_hot; do \
 	    echo "$$corner:"; grep -h "^restarts = " build/long/$$corner/spec/long/$$corner/run.log || true; \
-	    high=$$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"); \
-	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner --high $$high reach --end 1600e-6 || status=1; \
+	    $(PYTHON) -m ampwell.post --folder build/long/$$corner/spec/long/$$corner --high $$($(VDDD_OF)) reach --end 1600e-6 || status=1; \
 	done; exit $$status
 
 # The test-mode deck that reaches TDONE, as a chain of segments with testctl
@@ -136,8 +136,7 @@ testmode-full: rtl layout
 	    if [ $$corner = tt ]; then \
 	        $(PYTHON) -m ampwell.topcheck --config $(CONFIG) --runs $$folder --bench testmode --pending /dev/null || status=1; \
 	    else \
-	        high=$$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"); \
-	        $(PYTHON) -m ampwell.post --folder $$folder/spec/testmode/$$corner --high $$high testmode || status=1; \
+	        $(PYTHON) -m ampwell.post --folder $$folder/spec/testmode/$$corner --high $$($(VDDD_OF)) testmode || status=1; \
 	    fi; \
 	done; exit $$status
 
@@ -156,7 +155,7 @@ dout: rtl layout
 	for run in $(DOUT_RUNS); do \
 	    corner=$${run%%:*}; fs=$${run#*:}; folder=$$(echo build/dout/$$corner/spec/dout/$${corner}_fs_*); \
 	    echo "$$corner, fs = $$fs:"; grep -h "^restarts = " $$folder/run.log || true; \
-	    $(PYTHON) -m ampwell.post --folder $$folder --high $$(echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p") held --full-scale $$fs || status=1; \
+	    $(PYTHON) -m ampwell.post --folder $$folder --high $$($(VDDD_OF)) held --full-scale $$fs || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
