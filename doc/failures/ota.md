@@ -117,3 +117,5 @@ Table 5 gives the recorded attempts, each run with `signoff sim signoff/ampwell.
 | 7 | 150 um by 1.5 um, 34 um square | 8.0, 7.9, 8.7 uV | 59.0 deg | 61.1 dB | 81.5 to 82.2 dB |
 
 Attempt 7 is the design (commit 6e12d86). It meets the budget at every corner, by 1.2% at ff_hot, holds the phase margins of the previous design, and lifts OTA 1's gain at the low-supply crossing past 60 dB (section 9). The larger well of the pair is held as 113 fF, the kit's diode at a 65 um by 14 um well (bench wells), instead of 59 fF. Its cost is a slower OTA 1: the unity-gain frequency under the phase-2 load falls from 15.9 MHz to 12.1 MHz at tt and the slew rate at ss_cold from 14.3 V/us to 10.2 V/us, which the model takes in. Attempts 5 and 6 were dropped because the bench could not find their operating point at the crossing.
+
+The first `.ci/run` after the resize (commit ec485ac, in a fresh clone) ended SIGNOFF FAIL on the modulator's configuration, with every spec figure as in the runs above: the planted fault that lengthens the Miller capacitors tenfold is a patch, and its context still named the 28 um capacitors, so it no longer applied. The patch now names the 34 um capacitors (commit b71f55d). Applied to a copy, it gives OTA 1 at tt a unity-gain frequency of 2.09 MHz against 12.1 MHz and a slew rate of 3.03 V/us against 12.2 V/us, and the model's peak SNDR falls to 32.18 dB (`signoff sim signoff/ampwell.toml model --corner tt`), so the fault is still caught.
