@@ -389,7 +389,7 @@ other block. Table 5 names the runs.
        commit a88b815, one run folder for tt and one for ss_cold and
        ff_hot.
    * - CI
-     - ``.ci/run`` of commit 0bcd0c1 in a fresh clone with an empty HOME:
+     - ``.ci/run`` of commit b71f55d in a fresh clone with an empty HOME:
        ``signoff run signoff/ampwell.toml``, whose model and agreement
        benches characterise the blocks at each corner (quantiser extracted,
        OTAs schematic), and whose agreement bench takes as its transistor
@@ -483,16 +483,24 @@ sets at one corner is given with that corner.
      - CI
    * - Peak SNDR in 10 kHz, 53-cycle tone, with the OTA 1 noise estimate
      - at least 72 dB (stretch 80 dB)
-     - 80.76 dB at -4.0 dBFS
-     - 81.31 dB at -4.5 dBFS
-     - 80.94 dB at -3.5 dBFS
+     - 81.76 dB at -4.0 dBFS
+     - 81.59 dB at -6.0 dBFS
+     - 81.46 dB at -3.5 dBFS
      - model, extracted quantiser parameters
+     - CI
+   * - OTA 1 in-band input noise, an estimate from .noise of OTA 1 in its
+       integrator feedback
+     - at most 8.8 µV (plan's budget)
+     - 8.00 µV
+     - 7.87 µV
+     - 8.69 µV
+     - model bench, schematic OTA
      - CI
    * - Ones density, model against transistors, +0.5 of full scale
      - at most 0.01
-     - 0.000000 (1 restart)
-     - 0.000061
-     - 0.000182 (1 restart)
+     - 0.000121 (3 restarts)
+     - 0.000121 (2 restarts)
+     - 0.000182
      - model and schematic, quantiser extracted
      - CI
    * - testctl bench failures, and unknown outputs after reset
@@ -787,7 +795,7 @@ best figure so far.
      - 371.9 mV, extracted (run Q2); 373.8 mV on the schematic with res and
        cap at bcs (range crossing runs).
 
-The pending list also holds the simulation time of the modulator (3.76
+The pending list also holds the simulation time of the modulator (1.50
 CPU-seconds per clock at tt with the bit path against 1.2 s, ``make speed``
-on the decks of commit c2235bc), the CI time, and the 4096-clock
+on the decks of commit b71f55d), the CI time, and the 4096-clock
 runs, which concern the verification and not the product.

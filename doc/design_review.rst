@@ -274,9 +274,9 @@ lose margin or leave behaviour undefined.
        simulations at once (failure note on CI time). No row, corner or
        sample count changed.
      - ``.ci/run`` prints the core count and the CPU time of the whole run:
-       ``.ci/run`` of commit 0bcd0c1 took 194 CPU-minutes (11661 s user)
-       and 3823 s wall on 8 cores, green; the run of commit f9393d8, with
-       eight simulations at once, took 240.
+       ``.ci/run`` of commit b71f55d took 162 CPU-minutes (9723 s user)
+       and 3238 s wall on 8 cores, green; that of commit 0bcd0c1 took 194,
+       and the run of commit f9393d8, with eight simulations at once, 240.
    * - C5
      - The agreement bench ran the dc_pos deck again at each corner, the
        same 288 clocks to the same Newton iteration, about a sixth of CI's

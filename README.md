@@ -56,7 +56,7 @@ commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
 failure note). Figures marked "earlier run" come from the sign-off run of
-commit da4585d. Figures marked (c) come from `.ci/run` of commit 0bcd0c1 in a
+commit da4585d. Figures marked (c) come from `.ci/run` of commit b71f55d in a
 fresh clone with an empty HOME (signoff's report of `signoff run
 signoff/ampwell.toml`): the model's figures come from block simulations of
 the extracted quantiser and the schematic OTAs, and the agreement's
@@ -74,8 +74,9 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Test-mode code against the bits it counted | 0 LSB | 0 (t, 5 restarts); CI's Icarus deck stops at 37.9 us (pending) | | | `make testmode-full` |
 | TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | | | `make testmode-full` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | | | `make testmode-full` |
-| Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 80.76 dB at -4.0 dBFS (c) | 81.31 dB at -4.5 dBFS (c) | 80.94 dB at -3.5 dBFS (c) | `make model` |
-| Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000000 (1 restart) (c) | 0.000061 (c) | 0.000182 (1 restart) (c) | `make agreement` |
+| Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 81.76 dB at -4.0 dBFS (c) | 81.59 dB at -6.0 dBFS (c) | 81.46 dB at -3.5 dBFS (c) | `make model` |
+| OTA 1 in-band input noise, an estimate from .noise (model bench) | at most 8.8 uV (plan's budget) | 8.00 uV (c) | 7.87 uV (c) | 8.69 uV (c) | `make model` |
+| Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000121 (3 restarts) (c) | 0.000121 (2 restarts) (c) | 0.000182 (c) | `make agreement` |
 | testctl bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (c) | | | `make logic` |
 | testctl routed violations, worst setup and hold slack, 5% derate | 0, at least 0 ns | 0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast (c) | | | `make flow` |
 | Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d) | 2.69 us (d) | 0.35 us (d) | `make startup` |
@@ -249,32 +250,46 @@ signoff/ampwell.toml BENCH --corner C`. Table 3 lists them.
 `make speed` runs three 20-clock decks of the whole modulator at zero input
 at tt and prints Newton iterations per clock, which repeat exactly, with CPU
 seconds, which depend on the machine. The figures below are from one run of
-the decks of commit c2235bc (`make speed`), alone on this machine, each deck
-on one ngspice thread. The CPU seconds of earlier runs were higher, because
-those decks ran two OpenMP threads, which cost 39% more CPU time (failure
-note on CI time).
+the decks of commit b71f55d (`make speed`, in the clone of its CI run, after
+CI had ended), alone on this machine, each deck on one ngspice thread. The
+earlier run on the decks of commit c2235bc, before OTA 1's input pair was
+resized, is given beside it. The CPU seconds of runs before that were
+higher, because those decks ran two OpenMP threads, which cost 39% more CPU
+time (failure note on CI time).
 
-| Deck | Newton iterations per clock | Accepted points | CPU seconds per clock |
-|---|---|---|---|
-| speed_analog, analog blocks alone, one transient | 915.5 | 3164 | 1.41 |
-| speed, with testctl's bit path as kit flip-flops, as a chain of segments | 2002.5 | 4789 | 3.76 |
-| speed_rtl, with testctl as RTL through d_cosim, one transient | 1654.2 | 6446 | 3.51 |
+| Deck | Newton iterations per clock | Accepted points | CPU seconds per clock | At commit c2235bc: iterations, CPU seconds |
+|---|---|---|---|---|
+| speed_analog, analog blocks alone, one transient | 883.2 | 3105 | 1.03 | 915.5, 1.41 |
+| speed, with testctl's bit path as kit flip-flops, as a chain of segments | 963.6 | 3134 | 1.50 | 2002.5, 3.76 |
+| speed_rtl, with testctl as RTL through d_cosim, one transient | 1604.7 | 6343 | 1.85 | 1654.2, 3.51 |
 
-With the .ic start the speed deck stops 3.17 us in, as dc_zero does at tt,
-so it runs as a chain of segments like the DC decks, and its count holds the
-stopped first segment, with the iterations spent on the time point where it
-stopped, and the segment's rerun. Before the .ic start it ran through in one
+At commit b71f55d the speed deck ran through its 20 clocks with no stop.
+Its CPU time per Newton iteration was 17% to 46% lower, deck by deck, than
+in the run of commit c2235bc on the same machine, so the CPU seconds of the
+two runs do not compare closely; the iterations do.
+
+With the .ic start the speed deck can stop like the DC decks (at commit
+c2235bc it stopped 3.17 us in), so it runs as a chain of segments, and its
+count holds any stopped segment, with the iterations spent on the time point
+where it stopped, and the segment's rerun. Before the .ic start it ran through in one
 transient at 1010 Newton iterations per clock (commit 022175e). The decks
 with testctl as RTL take about twice the accepted points of the analog deck,
 because any XSPICE device does that (the CI-time failure note).
 
+The speed deck also ran at the other corners (`signoff sim
+signoff/ampwell.toml speed --corner C` on the decks of commit 3674060,
+before the OTA's input pair was resized, beside other simulations, so only
+the iteration counts are given). It reached its end with no stop at both,
+at 1076.7 Newton iterations per clock at ss_cold and 1030.8 at ff_hot.
+
 `.ci/run` prints the core count and the CPU time of everything that `make
-test` waited for. In `.ci/run` of commit 0bcd0c1 in a fresh clone on this
-machine's 8 cores it took 3823 s wall and 11661 s of user CPU (194 minutes),
-with the test-mode deck in Icarus stopping at 37.9 us: within the 200
-CPU-minutes in which CI fits a two-core machine, by a small margin, and over
-the 30 minutes that the specification aims at, which the pending list
-keeps. Every deck runs on one ngspice thread, the agreement bench reads the
+test` waited for. In `.ci/run` of commit b71f55d in a fresh clone on this
+machine's 8 cores it took 3238 s wall and 9723 s of user CPU (162 minutes),
+with the test-mode deck in Icarus stopping at 58.2 us: within the 200
+CPU-minutes in which CI fits a two-core machine, and over the 30 minutes
+that the specification aims at, which the pending list keeps. The same
+checks took 194 CPU-minutes at commit 0bcd0c1; this machine's CPU time per
+Newton iteration varies from run to run (failure note on CI time). Every deck runs on one ngspice thread, the agreement bench reads the
 dc_pos run of the same sign-off run, and the modulator's configuration runs
 at most three simulations at once; with eight at once (commit f9393d8) CI
 took 240 CPU-minutes (failure note on CI time).

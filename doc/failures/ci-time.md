@@ -273,3 +273,18 @@ run at once, commit 3674060). The bit path adds 11% to the iterations and
 every iteration and takes 91% of the analysis time (28.1 s of 30.9 s in the
 speed_analog run with `rusage all`). It is the logic that acts during the
 run, so it stays.
+
+## 10. CI after the OTA resize
+
+`.ci/run` of commit b71f55d, with OTA 1's input pair resized for noise (OTA
+failure note, section 10), in a fresh clone with an empty HOME, was green:
+SIGNOFF OPEN on the modulator's configuration (37 of 47 spec items, every
+failure on the pending list, both faults caught), SIGNOFF PASS on the
+quantiser's, `make topcheck` met but for the three listed test-mode cases.
+It took 3238 s wall and 9723 s of user CPU (162 minutes) plus 50 s of
+system CPU on 8 cores, with three of the modulator's simulations at once.
+The same configuration at commit 0bcd0c1 took 194 CPU-minutes. Little of
+the difference is the design: the DC and start-up runs took 3.25 million
+Newton iterations against 3.32 million then. The rest is the machine, whose
+CPU time per iteration varies between runs (sections 7 and 8), so the margin
+under 200 CPU-minutes is not taken as settled.
