@@ -318,6 +318,32 @@ echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "pair_vsd_mv = $&pair_vsd_mv"
 echo "vcmi_mv = $&vcmi_mv"
 
+* Gain boost cancellation: gm of each cross-coupled device over every
+* conductance on its drain, the first-stage output. At 100% the first stage
+* has a negative differential conductance and latches.
+let kn11 = @n.xo11.xm3x.nsg13_lv_nmos[gm]/(@n.xo11.xm3x.nsg13_lv_nmos[gds]
++ + @n.xo11.xm3.nsg13_lv_nmos[gds] + @n.xo11.xm1.nsg13_lv_pmos[gds])
+let kp11 = @n.xo11.xm4x.nsg13_lv_nmos[gm]/(@n.xo11.xm4x.nsg13_lv_nmos[gds]
++ + @n.xo11.xm4.nsg13_lv_nmos[gds] + @n.xo11.xm2.nsg13_lv_pmos[gds])
+let kn12 = @n.xo12.xm3x.nsg13_lv_nmos[gm]/(@n.xo12.xm3x.nsg13_lv_nmos[gds]
++ + @n.xo12.xm3.nsg13_lv_nmos[gds] + @n.xo12.xm1.nsg13_lv_pmos[gds])
+let kp12 = @n.xo12.xm4x.nsg13_lv_nmos[gm]/(@n.xo12.xm4x.nsg13_lv_nmos[gds]
++ + @n.xo12.xm4.nsg13_lv_nmos[gds] + @n.xo12.xm2.nsg13_lv_pmos[gds])
+let kn21 = @n.xo21.xm3x.nsg13_lv_nmos[gm]/(@n.xo21.xm3x.nsg13_lv_nmos[gds]
++ + @n.xo21.xm3.nsg13_lv_nmos[gds] + @n.xo21.xm1.nsg13_lv_pmos[gds])
+let kp21 = @n.xo21.xm4x.nsg13_lv_nmos[gm]/(@n.xo21.xm4x.nsg13_lv_nmos[gds]
++ + @n.xo21.xm4.nsg13_lv_nmos[gds] + @n.xo21.xm2.nsg13_lv_pmos[gds])
+let kn22 = @n.xo22.xm3x.nsg13_lv_nmos[gm]/(@n.xo22.xm3x.nsg13_lv_nmos[gds]
++ + @n.xo22.xm3.nsg13_lv_nmos[gds] + @n.xo22.xm1.nsg13_lv_pmos[gds])
+let kp22 = @n.xo22.xm4x.nsg13_lv_nmos[gm]/(@n.xo22.xm4x.nsg13_lv_nmos[gds]
++ + @n.xo22.xm4.nsg13_lv_nmos[gds] + @n.xo22.xm2.nsg13_lv_pmos[gds])
+compose cancels1 values $&kn11 $&kp11 $&kn12 $&kp12
+compose cancels2 values $&kn21 $&kp21 $&kn22 $&kp22
+let cancel1_pct = 100*vecmax(cancels1)
+let cancel2_pct = 100*vecmax(cancels2)
+echo "cancel1_pct = $&cancel1_pct"
+echo "cancel2_pct = $&cancel2_pct"
+
 * DC gain across the swing
 dc vd -1.6 1.6 0.01
 let vod1 = v(o12p) - v(o12n)
@@ -340,6 +366,12 @@ meas dc gain1 min gdb1 from=$&from1 to=$&to1
 meas dc gain2 min gdb2 from=$&from2 to=$&to2
 compose gains values $&gain1 $&gain2
 let gain_db = vecmin(gains)
+* Signed DC gain at the operating point: a first stage that latches
+* turns it negative, which the magnitude above cannot show.
+let sgain1 = deriv(vod1)/deriv(vid1)
+let sgain2 = deriv(vod2)/deriv(vid2)
+meas dc gain1_vv find sgain1 at=0
+meas dc gain2_vv find sgain2 at=0
 echo "gain1_db = $&gain1"
 echo "gain2_db = $&gain2"
 echo "gain_db = $&gain_db"

@@ -39,12 +39,14 @@ XM3     d1n   ncm   vss   vss   sg13_lv_nmos w=32u  l=4u ng=8
 XM4     d1p   ncm   vss   vss   sg13_lv_nmos w=32u  l=4u ng=8
 
 * cross-coupled gain boost
-* Cancels 60% to 73% of the first-stage output conductance over the corners.
-* It tracks the second stage because it shares its length and gate voltage.
-* Keep its ratio to XM5, because a larger share brings the first stage to
-* negative conductance, where it would latch.
-XM3X    d1n   d1p   vss   vss   sg13_lv_nmos w=0.65u l=1.5u
-XM4X    d1p   d1n   vss   vss   sg13_lv_nmos w=0.65u l=1.5u
+* Cancels 45% to 57% of the first-stage output conductance at the corners
+* and 74% at ff, 0 C, 0.85 V, the crossing where it cancels most. It shares
+* the second stage's length and gate voltage, so its current follows XM5,
+* but its gm over the loads' conductance still falls by about a quarter
+* from 0 C to 85 C. Past 100% the first stage has a negative conductance
+* and latches, so the width is set at that crossing.
+XM3X    d1n   d1p   vss   vss   sg13_lv_nmos w=0.45u l=1.5u
+XM4X    d1p   d1n   vss   vss   sg13_lv_nmos w=0.45u l=1.5u
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
@@ -95,8 +97,6 @@ XDC2    vcm   vss   cparasitic c=29f
 * Half a load at the loads' density. Its area sets most of the output
 * common-mode spread under mismatch, because each millivolt of its VT moves
 * the output common mode by about 12 mV through the body-driven pair.
-* Fingers are 4.03 um rather than 4 um to centre the output common mode,
-* because the loads see a lower VDS than the diode.
-XMC3    ncm   ncm   vss   vss   sg13_lv_nmos w=16.12u l=4u ng=4
+XMC3    ncm   ncm   vss   vss   sg13_lv_nmos w=16u l=4u ng=4
 
 .ends ota
