@@ -175,9 +175,10 @@ BVNB  vbnb 0 v=2*v(vcmib)-v(vcm)-v(vd)/2
 * grounds float at DC in both phases, so 1 Gohm from each output and 1 Gohm
 * to 2 VCMI - VCM close the loop at DC and hold the inputs at VCMI. The same
 * network, split by VD, walks the outputs across the swing for the DC gain.
-* The common-mode loop is internal to the OTA, so it is read at ncm instead
-* by Blackman's formula: ncm is driven through 1 F, once as it is and once
-* with cms held at AC ground, which kills the loop and keeps the DC point.
+* The common-mode loops pass through the CMFB inside the OTA, so they are
+* broken at the second-stage drains by the post command (ampwell.cmloop),
+* which splits each copy's OTA there and also kicks charge onto both
+* outputs.
 
 * OTA 1, phase 1
 XO11  g11p g11n o11p o11n vcm ib1a vdd 0  ota
@@ -190,11 +191,6 @@ RD11A l11p g11n 1g
 RD11B g11n vbna 1g
 RD11C l11n g11p 1g
 RD11D g11p vbpa 1g
-VF11  f11 0 dc 0 ac 0
-RF11  f11 f11r 1e12
-CF11  f11r xo11.ncm 1
-RK11  xo11.cms k11 1e12
-CK11  k11 0 1
 
 * OTA 1, phase 2
 XO12  g12p g12n o12p o12n vcm ib1b vdd 0  ota
@@ -207,11 +203,6 @@ RD12A l12p g12n 1g
 RD12B g12n vbnb 1g
 RD12C l12n g12p 1g
 RD12D g12p vbpb 1g
-VF12  f12 0 dc 0 ac 0
-RF12  f12 f12r 1e12
-CF12  f12r xo12.ncm 1
-RK12  xo12.cms k12 1e12
-CK12  k12 0 1
 
 * OTA 2, phase 1
 XO21  g21p g21n o21p o21n vcm ib2a vdd 0  ota
@@ -224,11 +215,6 @@ RD21A l21p g21n 1g
 RD21B g21n vbna 1g
 RD21C l21n g21p 1g
 RD21D g21p vbpa 1g
-VF21  f21 0 dc 0 ac 0
-RF21  f21 f21r 1e12
-CF21  f21r xo21.ncm 1
-RK21  xo21.cms k21 1e12
-CK21  k21 0 1
 
 * OTA 2, phase 2
 XO22  g22p g22n o22p o22n vcm ib2b vdd 0  ota
@@ -241,11 +227,6 @@ RD22A l22p g22n 1g
 RD22B g22n vbnb 1g
 RD22C l22n g22p 1g
 RD22D g22p vbpb 1g
-VF22  f22 0 dc 0 ac 0
-RF22  f22 f22r 1e12
-CF22  f22r xo22.ncm 1
-RK22  xo22.cms k22 1e12
-CK22  k22 0 1
 
 * starting guesses for the operating point of four high-gain copies
 .nodeset v(o11p)={vdd/2} v(o11n)={vdd/2} v(l11p)={vdd/2} v(l11n)={vdd/2}
@@ -406,32 +387,6 @@ alter @it22p[acmag] = 0.5
 alter @it22n[acmag] = -0.5
 ac dec 40 1k 1g
 
-* run 3: ncm driven, loop closed
-alter @it11p[acmag] = 0
-alter @it11n[acmag] = 0
-alter @it12p[acmag] = 0
-alter @it12n[acmag] = 0
-alter @it21p[acmag] = 0
-alter @it21n[acmag] = 0
-alter @it22p[acmag] = 0
-alter @it22n[acmag] = 0
-alter @vf11[acmag] = 1
-alter @vf12[acmag] = 1
-alter @vf21[acmag] = 1
-alter @vf22[acmag] = 1
-alter rf11 = 1e-3
-alter rf12 = 1e-3
-alter rf21 = 1e-3
-alter rf22 = 1e-3
-ac dec 40 1k 1g
-
-* run 4: ncm driven, cms held
-alter rk11 = 1e-3
-alter rk12 = 1e-3
-alter rk21 = 1e-3
-alter rk22 = 1e-3
-ac dec 40 1k 1g
-
 * Middlebrook: Tv, Ti, then T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tv11 = -(ac1.v(o11p) - ac1.v(o11n))/(ac1.v(l11p) - ac1.v(l11n))
 let tv12 = -(ac1.v(o12p) - ac1.v(o12n))/(ac1.v(l12p) - ac1.v(l12n))
@@ -450,12 +405,6 @@ let t12 = (tv12*ti12 - 1)/(tv12 + ti12 + 2)
 let t21 = (tv21*ti21 - 1)/(tv21 + ti21 + 2)
 let t22 = (tv22*ti22 - 1)/(tv22 + ti22 + 2)
 
-* Blackman: T = Y(closed)/Y(killed) - 1 at ncm
-let c11 = ac3.i(vf11)/ac4.i(vf11) - 1
-let c12 = ac3.i(vf12)/ac4.i(vf12) - 1
-let c21 = ac3.i(vf21)/ac4.i(vf21) - 1
-let c22 = ac3.i(vf22)/ac4.i(vf22) - 1
-
 * open-loop gain of OTA 1 under the phase-2 load
 let a12 = (ac1.v(o12p) - ac1.v(o12n))/(ac1.v(g12p) - ac1.v(g12n))
 
@@ -463,76 +412,41 @@ let m11 = db(t11)
 let m12 = db(t12)
 let m21 = db(t21)
 let m22 = db(t22)
-let n11 = db(c11)
-let n12 = db(c12)
-let n21 = db(c21)
-let n22 = db(c22)
 let ma  = db(a12)
 let p11 = 180 + cph(t11)*180/pi
 let p12 = 180 + cph(t12)*180/pi
 let p21 = 180 + cph(t21)*180/pi
 let p22 = 180 + cph(t22)*180/pi
-let q11 = 180 + cph(c11)*180/pi
-let q12 = 180 + cph(c12)*180/pi
-let q21 = 180 + cph(c21)*180/pi
-let q22 = 180 + cph(c22)*180/pi
 
 * crossovers and margins
 meas ac fc11 when m11=0 fall=1
 meas ac fc12 when m12=0 fall=1
 meas ac fc21 when m21=0 fall=1
 meas ac fc22 when m22=0 fall=1
-meas ac fk11 when n11=0 fall=1
-meas ac fk12 when n12=0 fall=1
-meas ac fk21 when n21=0 fall=1
-meas ac fk22 when n22=0 fall=1
 meas ac fu1  when ma=0 fall=1
 meas ac pm11 find p11 at=$&fc11
 meas ac pm12 find p12 at=$&fc12
 meas ac pm21 find p21 at=$&fc21
 meas ac pm22 find p22 at=$&fc22
-meas ac cm11 find q11 at=$&fk11
-meas ac cm12 find q12 at=$&fk12
-meas ac cm21 find q21 at=$&fk21
-meas ac cm22 find q22 at=$&fk22
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-* With ncm held, the outer common-mode path through Cf and the input pair's
-* tail is a positive loop with gain above one at low frequency, so the phase
-* of the ncm return ratio starts near 180 deg. Margins are therefore read
-* modulo 360.
-let cm11 = cm11 - 360*floor((cm11 + 180)/360)
-let cm12 = cm12 - 360*floor((cm12 + 180)/360)
-let cm21 = cm21 - 360*floor((cm21 + 180)/360)
-let cm22 = cm22 - 360*floor((cm22 + 180)/360)
-
 compose margins1 values $&pm11 $&pm12
 compose margins2 values $&pm21 $&pm22
-compose cmargins1 values $&cm11 $&cm12
-compose cmargins2 values $&cm21 $&cm22
 let pm1_deg    = vecmin(margins1)
 let pm2_deg    = vecmin(margins2)
-let cm1_pm_deg = vecmin(cmargins1)
-let cm2_pm_deg = vecmin(cmargins2)
 let ugf_mhz    = fu1/1e6
 let xover1_mhz = fc12/1e6
 let xover2_mhz = fc22/1e6
 
 echo "pm1_deg = $&pm1_deg"
 echo "pm2_deg = $&pm2_deg"
-echo "cm1_pm_deg = $&cm1_pm_deg"
-echo "cm2_pm_deg = $&cm2_pm_deg"
 echo "pm1_phase1_deg = $&pm11"
 echo "pm1_phase2_deg = $&pm12"
 echo "pm2_phase1_deg = $&pm21"
 echo "pm2_phase2_deg = $&pm22"
-echo "cm1_phase1_deg = $&cm11"
-echo "cm1_phase2_deg = $&cm12"
-echo "cm2_phase1_deg = $&cm21"
-echo "cm2_phase2_deg = $&cm22"
 echo "ugf_mhz = $&ugf_mhz"
 echo "xover1_mhz = $&xover1_mhz"
 echo "xover2_mhz = $&xover2_mhz"
