@@ -18,7 +18,7 @@ The fix was a wide pair (12 um / 2 um) in weak inversion, a 24 um second-stage d
 
 ## 3 Common-Mode Return Ratio Starting at 180 deg
 
-The first reading of the common-mode margin, by Blackman's formula at the CMFB gate node ncm, gave 425 deg for three of the four copies. With ncm held, the outer common-mode path (output, Cf, input pair, tail conductance, first stage) is a positive loop whose gain is above one at low frequency, so the phase of the return ratio starts near 180 deg and the unwrapped phase at crossover is 360 deg high. The margins are now read modulo 360 (63 deg to 68 deg).
+The first reading of the common-mode margin, by Blackman's formula at the CMFB gate node ncm, gave 425 deg for three of the four copies. With ncm held, the outer common-mode path (output, Cf, input pair, tail conductance, first stage) is a positive loop whose gain is above one at low frequency, so the phase of the return ratio starts near 180 deg and the unwrapped phase at crossover is 360 deg high. The margins were then read modulo 360 (63 deg to 68 deg). That return ratio has a right-half-plane pole, so its margin is not a Nyquist margin at all. Section 12 gives the measurement that replaced it.
 
 A transient of the same four loaded copies at tt, with a 2 µA common-mode current pulse of 50 ns into both outputs, settles back to the operating point in about 400 ns with an undershoot near 18% of the peak. This agrees with the margin and shows that the common-mode loop is stable. The common-mode crossover is only 1.1 MHz to 1.6 MHz.
 
@@ -42,7 +42,7 @@ With the driver gates in the deck, the operating point failed at ss_cold and ff_
 
 At ff_hot the first-stage outputs of OTA 2 sit at 0.163 V, the VGS of the second-stage driver, so the loads work at a VDS just under their 0.166 V saturation voltage. Their output conductance was five times that of the input pair, and the 1 um driver had an intrinsic gain of only 29. The two 210 kohm sense resistors added 4.8 uS to each output against 8.6 uS of the output devices. The stage gains were 34 dB and 25 dB.
 
-With the wider loads of section 8 (attempt 1), lengthening the driver to 2 um with the cross-coupled pair at the same width-to-length ratio raised the gain to 64.6 dB at ff_hot. The first-stage outputs rose, the loads left the edge of saturation, and the cross-coupled pair, whose threshold is lower at 2 um, then cancelled 120% to 135% of the first-stage conductance. The return ratio of the phase-1 copy started at 143 deg and rose with frequency, the sign of a right-half-plane pole, so the first stage would latch without the loop around it. These figures come from the ota_loop deck rerun in ngspice with that variant, from the schematic. The cross-coupled pair is therefore sized by its cancellation, its gm over the sum of the first-stage output conductances at the operating point, and is held at 73% or less at every corner. The design cancels 60% to 73%.
+With the wider loads of section 8 (attempt 1), lengthening the driver to 2 um with the cross-coupled pair at the same width-to-length ratio raised the gain to 64.6 dB at ff_hot. The first-stage outputs rose, the loads left the edge of saturation, and the cross-coupled pair, whose threshold is lower at 2 um, then cancelled 120% to 135% of the first-stage conductance. The return ratio of the phase-1 copy started at 143 deg and rose with frequency, the sign of a right-half-plane pole, so the first stage would latch without the loop around it. These figures come from the ota_loop deck rerun in ngspice with that variant, from the schematic. The cross-coupled pair is therefore sized by its cancellation, its gm over the sum of the first-stage output conductances at the operating point. The 73% that this section first set was read at the three corners only, and the input pair of section 10 later raised the share to 79% at tt and 94% at a crossing that no corner ran (section 11).
 
 Above about 20 MHz the open-loop gain levels off near gm1 RZ instead of falling. With a nulling resistor of 6.3 kohm, and of 5.7 kohm once the driver was 1.5 um long, this floor is above one at ss_cold, where gm1 is largest, and the bench's unity-gain measure finds no crossing, so the resistor is 5.2 kohm.
 
@@ -119,3 +119,41 @@ Table 5 gives the recorded attempts, each run with `signoff sim signoff/ampwell.
 Attempt 7 is the design (commit 6e12d86). It meets the budget at every corner, by 1.2% at ff_hot, holds the phase margins of the previous design, and lifts OTA 1's gain at the low-supply crossing past 60 dB (section 9). The larger well of the pair is held as 113 fF, the kit's diode at a 65 um by 14 um well (bench wells), instead of 59 fF. Its cost is a slower OTA 1: the unity-gain frequency under the phase-2 load falls from 15.9 MHz to 12.1 MHz at tt and the slew rate at ss_cold from 14.3 V/us to 10.2 V/us, which the model takes in. Attempts 5 and 6 were dropped because the bench could not find their operating point at the crossing.
 
 The first `.ci/run` after the resize (commit ec485ac, in a fresh clone) ended SIGNOFF FAIL on the modulator's configuration, with every spec figure as in the runs above: the planted fault that lengthens the Miller capacitors tenfold is a patch, and its context still named the 28 um capacitors, so it no longer applied. The patch now names the 34 um capacitors (commit b71f55d). Applied to a copy, it gives OTA 1 at tt a unity-gain frequency of 2.09 MHz against 12.1 MHz and a slew rate of 3.03 V/us against 12.2 V/us, and the model's peak SNDR falls to 32.18 dB (`signoff sim signoff/ampwell.toml model --corner tt`), so the fault is still caught.
+
+## 11 Gain Boost Cancelling 94% at ff, 0 C, 0.85 V
+
+After the input-pair resize of section 10, the cross-coupled pair (0.65 um by 1.5 um) cancelled 79% of the first-stage output conductance at tt, 73% at ss_cold, 74% at ff_hot and 94% at ff with 0 C and VDD 0.85 V, a crossing inside the specification's ranges that no corner runs. There, with the kit's mismatch, OTA 1's DC gain at the operating point was negative in 4 of 30 samples (down to -84700 V/V) and OTA 2's in 3 of 30 (`signoff sim signoff/ampwell.toml ota_loop --corner ff_hot --samples 30` with the signed-gain rows of commit 9544aa3 on the OTA of commit b854cde, schematic). The bench could not see it, because it printed the gain's magnitude in dB.
+
+The operating points show why the share moves (OTA 1, phase-2 copy, schematic). The loads' conductance stays near 0.5 uS per uA at every point, while the pair's gm is its current times gm/ID. Its current follows the second-stage driver, whose length and gate voltage it shares, but not exactly: at 0 C it carried 1.1% of the driver's current on the slow process and 1.6% on the fast one, and gm/ID rises by about a third from 85 C to 0 C. A pair drawn at 2 um, or as one 4 um by 12 um device, spread as much or more (the 12 um device cancelled 88% to 208%), so no shape of the pair alone tracks the loads.
+
+The pair is now 0.45 um by 1.5 um, so that the cancellation is at most 75% at the crossing, and the CMFB diode drops its 0.75% trim to 4 um fingers, which recentres the output common mode that the smaller pair had moved by -5 mV. Table 6 gives the figures of `signoff sim signoff/ampwell.toml ota_loop --corner C` (commit 9544aa3, schematic), the crossing run with `--at temp=0 --at vdd=0.85` on ff_hot.
+
+| Figure | tt | ss_cold | ff_hot | ff, 0 C, 0.85 V | ff, 85 C, 0.85 V |
+|---|---|---|---|---|---|
+| OTA 1 cancellation, worst side and phase | 57.2% | 48.4% | 56.1% | 72.5% | 57.6% |
+| OTA 2 cancellation | 55.7% | 45.5% | 49.8% | 74.1% | 52.3% |
+| OTA 1 gain over its swing | 64.7 dB | 62.6 dB | 63.1 dB | 68.0 dB | 56.9 dB |
+| OTA 2 gain over its swing | 65.6 dB | 64.5 dB | 61.0 dB | 71.1 dB | 60.4 dB |
+| OTA 1 phase margin | 68.9 deg | 76.7 deg | 59.3 deg | 64.9 deg | 59.0 deg |
+| OTA 1 output common mode off VCM | +0.8 mV | +1.0 mV | -0.7 mV | +4.2 mV | +0.0 mV |
+
+Over 30 mismatch samples at ff, 0 C, 0.85 V the signed gain at the operating point now runs from 2810 V/V to 4560 V/V for OTA 1 and from 2352 V/V to 5482 V/V for OTA 2 (the same command with `--samples 30`). The offset sigma is 0.46 mV at each corner and the worst output common mode of 30 samples is 21.7 mV, 21.6 mV and 22.6 mV (ota_offset, 30 samples, commit 9544aa3).
+
+The cost is gain at the hot end, where the pair cancels least. OTA 2 keeps 61.0 dB at ff_hot against its 60 dB row. OTA 1 falls to 56.9 dB at ff, 85 C, 0.85 V against the 60 dB design target, which it had met at 61.1 dB. Table 7 gives the attempts to win it back elsewhere, each run as above on work copies of commit 9544aa3.
+
+| Attempt | Change | OTA 1 gain at ff, 85 C, 0.85 V | Worst cancellation | Other effect |
+|---|---|---|---|---|
+| 1 | the design: pair 0.45 um, loads 32 um by 4 um | 56.9 dB | 74.1% | |
+| 2 | loads and diode at 6 um length (48 um loads), pair 0.5 um | 59.6 dB | 86.5% | over 75%; a pair narrow enough for 75% gives back most of the 2.7 dB |
+| 3 | loads and diode at 8 um length (64 um loads), pair 0.36 um | 57.7 dB | 76.8% | four times the load area for 0.8 dB, and the common-mode pole at ncm falls with the loads' gate area |
+| 4 | driver 24 um by 1.5 um, pair 0.34 um | 57.4 dB | 79.2% | OTA 1 phase margin 56.6 deg at ff_hot |
+| 5 | driver 44 um by 2 um, pair 0.6 um by 2 um | 56.3 dB | 66.8% | OTA 1 phase margin 54.4 deg at ff_hot, under the 55 deg row |
+
+The loss at that crossing is at the ends of the swing, where the second stage sits at the weak-inversion saturation edge (section 9). A first stage whose boost is held back for the cold end cannot make it up at the hot end, so the target stays pending with its best figure, 56.9 dB. The model takes OTA 1's gain over the swing from the same bench at each corner.
+
+## 12 Common-Mode Margin at the Second-Stage Drains
+
+Every common-mode loop of the OTA passes through the second-stage drains: the CMFB (output, sense resistors, body-driven pair, loads, first stage, second stage), the outer loop through Cf and the input pair, and the Miller path. The bench's post command (ampwell.cmloop) rebuilds each copy of its run with the OTA's second-stage drains moved to a node of their own, and places Middlebrook's double injection, driven common-mode, between that node and the output. The return ratio then has a gain of about 31 dB and a phase within 1 deg of zero at 1 kHz, a negative loop with no right-half-plane pole, and its margin is read from the unwrapped phase at the first crossover. The post command fails where the loop is not negative or has no crossover.
+
+On the OTA of commit 9544aa3 (schematic) the common-mode margins are 86.7 deg (OTA 1) and 83.5 deg (OTA 2) at tt, 88.5 and 82.3 deg at ss_cold and 87.1 and 86.0 deg at ff_hot, with crossovers from 21 MHz to 57 MHz, against 65 deg to 70 deg read modulo 360 at ncm. A charge of 100 fC kicked onto both outputs of each OTA 1 copy, and 25 fC onto each OTA 2 copy, settles to 1% of its peak in 474 ns and 576 ns at tt, 508 ns and 610 ns at ss_cold and 460 ns and 564 ns at ff_hot, with overshoots of 7.8% to 11.1% (`signoff sim signoff/ampwell.toml ota_loop --corner C`, commit feb4915).
+
