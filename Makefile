@@ -20,7 +20,7 @@ VDDD_OF     := echo $(CORNER_VDDD) | tr ' ' '\n' | sed -n "s/^$$corner://p"
 SWEEP   := -0.9,-0.643,-0.386,-0.129,0.129,0.386,0.643,0.9
 SPEED   := speed_analog speed speed_rtl
 
-.PHONY: all rtl demo test pytest signoff topcheck speed sweep long dout testmode-full pending clean \
+.PHONY: all rtl demo test pytest signoff topcheck speed sweep long dout testmode-full testcount pending clean \
         $(TOP_BENCHES) $(BLOCK_BENCHES) $(SAMPLED)
 
 all: rtl layout
@@ -139,6 +139,12 @@ testmode-full: rtl layout
 	        $(PYTHON) -m ampwell.post --folder $$folder/spec/testmode/$$corner --high $$($(VDDD_OF)) testmode || status=1; \
 	    fi; \
 	done; exit $$status
+
+# The spread of the test-mode code about 1024 times the offset, over 4000
+# trials of the ideal loop with random offsets and starting states, for the
+# datasheet's count uncertainty.
+testcount:
+	$(PYTHON) -m ampwell.testcode 4000
 
 # DOUT, the bit and the set-reset latch held to the quantiser's decision, at
 # the charge tolerance of bench/dout.sp: one run per corner, all three at

@@ -46,3 +46,48 @@ def counted(dout, first_done):
 def done_edge(reset_edge):
     """The rising edge on which TDONE rises, for TEST high and reset released before reset_edge."""
     return reset_edge + SYNCHRONISER + IDLE + SETTLE + COUNT - 1
+
+
+# -----------------------------------------------------------------------------
+# Count uncertainty of the ideal loop
+# -----------------------------------------------------------------------------
+
+def count_error(offset, history=()):
+    """Code minus 1024 times the offset, in counts, for the ideal loop.
+
+    The loop first runs the history (inputs in units of full scale, one a
+    clock), then holds the offset through testctl's settling edges and
+    the count."""
+    from model.loop import modulate
+
+    lead = list(history) + [offset] * (SYNCHRONISER + IDLE + SETTLE)
+    bits = modulate(np.array(lead + [offset] * COUNT))
+    window = bits[len(lead):]
+    return int(2 * window.sum() - COUNT) - COUNT * offset
+
+
+def count_error_spread(trials, seed=1, largest_offset=0.05, largest_history=0.8):
+    """Lowest and highest count error over random offsets and loop states.
+
+    Each trial draws an offset within largest_offset of zero and a history
+    of 64 to 191 clocks at a constant input within largest_history, which
+    leaves the integrators in the state that a signal would."""
+    if trials < 1:
+        raise ValueError("at least one trial is needed")
+    generator = np.random.default_rng(seed)
+    errors = []
+    for _ in range(trials):
+        offset = generator.uniform(-largest_offset, largest_offset)
+        history = [generator.uniform(-largest_history, largest_history)] * int(generator.integers(64, 192))
+        errors.append(count_error(offset, history))
+    return min(errors), max(errors)
+
+
+if __name__ == "__main__":
+    import sys
+
+    trials = int(sys.argv[1]) if len(sys.argv) > 1 else 4000
+    low, high = count_error_spread(trials)
+    print(f"trials = {trials}")
+    print(f"count_error_min = {low:+.2f}")
+    print(f"count_error_max = {high:+.2f}")

@@ -703,7 +703,10 @@ The input-referred offset is Vos = C/1024 × (VREFP - VREFN), or 0.49 mV per
 count at the 0.5 V full scale. With N1 ones in the 1024
 counted clocks, C = 2 N1 - 1024, so C is always even and the offset
 resolution is 0.98 mV. A rectangular count over a second-order loop is
-uncertain by about ±2 counts, which is ±1 mV at the input.
+uncertain by ±3 counts, which is ±1.5 mV at the input: over 4000 trials of
+the ideal loop with random offsets within ±0.05 of full scale and random
+starting states, the code fell 2.45 counts under and 2.60 counts over 1024
+times the offset (``make testcount``, model).
 
 The whole modulator ran this sequence on transistors with TEST high from
 power-up and +0.5 of full scale held at the pins (run T1). TDONE rose on

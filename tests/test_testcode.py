@@ -55,3 +55,25 @@ def test_short_or_split_tdone_fails():
 def test_count_before_enough_bits_fails():
     with pytest.raises(ValueError):
         testcode.counted(np.ones(2000, dtype=int), 1000)
+
+
+# -----------------------------------------------------------------------------
+# Count uncertainty of the ideal loop
+# -----------------------------------------------------------------------------
+
+def test_count_error_is_small_for_either_sign_of_offset():
+    # +0.25 of full scale counts 640 ones in 1024, a code of +256
+    assert abs(testcode.count_error(0.25)) <= 3
+    assert abs(testcode.count_error(-0.25)) <= 3
+    assert abs(testcode.count_error(0.0371, history=[0.6] * 100)) <= 3
+
+
+def test_count_error_spread_orders_its_ends_and_repeats():
+    low, high = testcode.count_error_spread(40, seed=3)
+    assert -4 < low <= high < 4
+    assert (low, high) == testcode.count_error_spread(40, seed=3)
+
+
+def test_count_error_spread_needs_a_trial():
+    with pytest.raises(ValueError):
+        testcode.count_error_spread(0)

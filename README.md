@@ -186,7 +186,7 @@ The block benches were also run at the crossings that the corners leave out
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
 Verilog 13, Verilator, Yosys with read_slang, OpenROAD with the
-OpenROAD-flow-scripts in `$0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast_HOME`, GNU make, Python 3 with numpy, scipy,
+OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, Python 3 with numpy, scipy,
 matplotlib and pytest, KLayout's Python module in `$PYTHON_EXE` for the
 quantiser layout, Magic and Netgen for its extraction and LVS, and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Python
