@@ -290,3 +290,38 @@ lose margin or leave behaviour undefined.
        comparison. In ``.ci/run`` of commit f9393d8 all three agreement runs
        read their dc_pos runs and gave density_delta 0.000000, 0.000061 and
        0.000182, as their own runs had.
+   * - D1
+     - After the input pair grew to 150 um by 1.5 um, OTA 1's cross-coupled
+       pair cancelled 79% of the first-stage output conductance at tt and
+       94% at ff, 0 C, 0.85 V, a crossing that no corner ran. There, with
+       the kit's mismatch, the DC gain at the operating point was negative
+       in 4 of 30 samples for OTA 1 and 3 of 30 for OTA 2, and ota_loop
+       read a positive gain in dB because it took the magnitude. A first
+       stage that latches when the loop's gain collapses can hang the
+       integrator.
+     - S
+     - The pair is 0.45 um wide, so it cancels at most 74% at that
+       crossing and 45% to 57% at the corners. ota_loop prints each OTA's
+       cancellation and its DC gain with its sign. OTA 1 gives up 3 to
+       4 dB of gain when hot, and at ff, 85 C, 0.85 V it is 56.9 dB
+       against the 60 dB target, which stays pending after four attempts
+       (OTA failure note, section 11).
+     - Rows ``ota1_cancellation`` and ``ota2_cancellation`` at every
+       corner and at ff, 0 C, 0.85 V, and ``ota1_gain_sign`` and
+       ``ota2_gain_sign`` over 30 samples there (at least 1000 V/V). On
+       the old pair the same rows read 94.5% and -84700 V/V.
+   * - D2
+     - The common-mode margin was read at ncm with cms held, where the
+       outer common-mode loop through Cf and the input pair is positive
+       with gain above one. The return ratio then has a right-half-plane
+       pole, its raw margin was 426 deg, and the bench printed it modulo
+       360 as 65 deg, which is not a Nyquist margin.
+     - M
+     - ota_loop's post command splits each OTA copy at its second-stage
+       drains, where every common-mode loop passes, and reads the margin
+       from a common-mode double injection there, with no modulo. It
+       fails where the loop is not negative at low frequency. A charge
+       kicked onto both outputs gives the settling as a second view.
+     - ``ota_loop`` at every corner: 83 deg to 89 deg, rows ``ota1_cm_pm``
+       and ``ota2_cm_pm``; kick settling to 1% in 460 ns to 610 ns with
+       8% to 11% overshoot (OTA failure note, section 12).
