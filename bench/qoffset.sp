@@ -126,6 +126,7 @@ while $n < $&steps
   * of the 90 samples in CI then stopped with "Timestep too small" (failure
   * note on CI time).
   tran 2n 1757n
+  rusage totiter
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9
