@@ -89,11 +89,12 @@ xcldb   db    vss   cap_cmim w=1.15u l=1.15u
 set num_threads=1
 save v(outp) v(outn)
 
-* Ten halvings of +/-0.2 V leave each trip point within 0.2 mV, far below
-* the spread of the offsets that the sigma is taken from.
+* The search works in cells of 0.39 mV, those of ten halvings of +/-0.2 V,
+* far below the spread of the offsets that the sigma is taken from.
 let big   = 0.3
 let range = 0.2
-let steps = 10
+let cells = 512
+let first = 8
 let neg   = -big
 set big = "$&big"
 set neg = "$&neg"
@@ -103,23 +104,76 @@ set neg = "$&neg"
 * ------------------------------------------------------------------------------
 
 * Decisions 1 to 4 take +big, test a, -big and test b, so test a follows a
-* positive decision and test b a negative one. Each test halves its own
-* interval, and the offset is the mean of the two trip points.
-let lo = -range
-let hi = range
+* positive decision and test b a negative one. Each test starts at zero.
+* While its decisions all fall on one side, it steps away from zero to 8
+* cells and then to twice its distance, and after that it halves its own
+* interval. It ends in the same cell as ten halvings of the whole range, in
+* about six transients for offsets of a few millivolts. The offset is the
+* mean of the two trip points.
+let lo = -cells
+let hi = cells
 set lo_a = "$&lo"
 set hi_a = "$&hi"
 set lo_b = "$&lo"
 set hi_b = "$&hi"
-let n = 0
-set n = "$&n"
-while $n < $&steps
-  let mid_a = ($lo_a + $hi_a)/2
-  let mid_b = ($lo_b + $hi_b)/2
+let open  = 1
+let count = 0
+while open > 0
+  * Comparisons in let take gt and or, because > there redirects to a file.
+  * A test that has found its cell is run again at the cell's centre, so
+  * test b keeps a test a before it.
+  let lo = $lo_a
+  let hi = $hi_a
+  let open_a = hi - lo gt 1
+  let mid_a = (lo + hi)/2
+  if lo >= 0 & hi = cells
+    let out = 2*lo
+    if out < first
+      let out = first
+    end
+    if out < mid_a
+      let mid_a = out
+    end
+  end
+  if lo = -cells & hi <= 0
+    let out = 2*hi
+    if out > -first
+      let out = -first
+    end
+    if out > mid_a
+      let mid_a = out
+    end
+  end
+
+  let lo = $lo_b
+  let hi = $hi_b
+  let open_b = hi - lo gt 1
+  let mid_b = (lo + hi)/2
+  if lo >= 0 & hi = cells
+    let out = 2*lo
+    if out < first
+      let out = first
+    end
+    if out < mid_b
+      let mid_b = out
+    end
+  end
+  if lo = -cells & hi <= 0
+    let out = 2*hi
+    if out > -first
+      let out = -first
+    end
+    if out > mid_b
+      let mid_b = out
+    end
+  end
+
+  let test_a = mid_a*range/cells
+  let test_b = mid_b*range/cells
   alterparam s1 = $big
-  alterparam s2 = $&mid_a
+  alterparam s2 = $&test_a
   alterparam s3 = $neg
-  alterparam s4 = $&mid_b
+  alterparam s4 = $&test_b
   reset
   * 2 ns largest step: each test reads only the sign of the decision at a
   * fixed time. A 10 ns step took a third fewer Newton iterations, but one
@@ -130,24 +184,29 @@ while $n < $&steps
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9
-  if ya > 0
-    set hi_a = "$&mid_a"
-  else
-    set lo_a = "$&mid_a"
+  if open_a > 0
+    if ya > 0
+      set hi_a = "$&mid_a"
+    else
+      set lo_a = "$&mid_a"
+    end
   end
-  if yb > 0
-    set hi_b = "$&mid_b"
-  else
-    set lo_b = "$&mid_b"
+  if open_b > 0
+    if yb > 0
+      set hi_b = "$&mid_b"
+    else
+      set lo_b = "$&mid_b"
+    end
   end
-  let n = $n + 1
-  set n = "$&n"
   destroy all
+  let count = count + 1
+  let open = ($hi_a - $lo_a gt 1) or ($hi_b - $lo_b gt 1)
 end
 
-* A trip point at either end of the range means the search never bracketed it
-let trip_a = ($lo_a + $hi_a)/2
-let trip_b = ($lo_b + $hi_b)/2
+* A trip point in an end cell means the search never bracketed it
+let trip_a = range*($lo_a + $hi_a)/(2*cells)
+let trip_b = range*($lo_b + $hi_b)/(2*cells)
+echo "trip points $&trip_a V after a positive decision and $&trip_b V after a negative one, $&count transients"
 let edge = 0.99*range
 if abs(trip_a) > edge | abs(trip_b) > edge
   echo "trip point outside +/- $&range V"
