@@ -288,3 +288,77 @@ the difference is the design: the DC and start-up runs took 3.25 million
 Newton iterations against 3.32 million then. The rest is the machine, whose
 CPU time per iteration varies between runs (sections 7 and 8), so the margin
 under 200 CPU-minutes is not taken as settled.
+
+## 11. A shorter offset search
+
+Cause. The offset search of qoffset ran ten transients for every sample,
+each of four and a half clocks, and nearly all of their cost is in those
+clocks. One transient of seed 1 at tt (the deck that signoff wrote at commit
+b854cde, rerun by hand with `rusage all`) took 3873 Newton iterations, 38 of
+them in the operating point, and the ten transients took 11.9 s of analysis
+time of the run's 13.4 s of user CPU. A cheaper search therefore needs fewer
+decisions, not fewer transients. A ramp resolves a trip point to one of its
+steps, so 0.39 mV over +/-0.2 V takes 1024 steps, or 64 for a coarse and a
+fine ramp of 32, against 10 tests by halving, and it was not built.
+
+Fix. Each test still follows +0.3 V (test a) or -0.3 V (test b) in the same
+four-and-a-half-clock transient at a 2 ns largest step, and each test still
+moves its own bound. Only the order of the test points changed. Both tests
+start at zero and step away from it to 3.1 mV and then to twice their
+distance from zero, until the decision changes, and then halve the interval
+that is left. Every test point lies on the grid of ten halvings of
++/-0.2 V, so the search ends in the same 0.39 mV cell and prints the same
+offset, the mean of the two cell centres. A trip point in an end cell still
+prints 1e4. The number of transients now depends on the larger of the two
+trip points, as Table 11 gives, and a sample runs until both tests have
+found their cell.
+
+Table 11 gives the transients of one sample for each range of its larger
+trip point.
+
+| Larger trip point, magnitude | Transients |
+|---|---:|
+| up to 3.1 mV | 5 |
+| up to 6.25 mV | 6 |
+| up to 12.5 mV | 8 |
+| up to 25 mV | 10 |
+| up to 50 mV | 12 |
+| up to 100 mV | 14 |
+| above 100 mV, or outside +/-0.2 V | 15 |
+
+Trip points beyond 25 mV, about four times the sigma of Table 12, cost more
+than before. The stepping and the end-cell failure were checked on the
+control script alone, with the transient replaced by a decision against a
+set trip point: -2.5 and -2.5 cells gave 5 transients and -0.977 mV, 28.5
+and 27.5 cells gave 8 and 10.94 mV, and both a trip point beyond the range
+(+600 and -1000 cells) and one in an end cell (+300.2 and -511.7 cells) gave
+15 transients and 1e4.
+
+Both searches were run on the same 30 seeds at each corner, one corner at a
+time with two simulations at once (`signoff sim signoff/ampwell.toml
+qoffset --corner C --samples 30 --out build/before/qoffset_C -j 2` at
+commit d723c3f, the ten-halving search with `rusage totiter` after each
+transient, and the same with `build/after/qoffset_C` at commit 99c0a20).
+The quantiser is extracted and qlatch is from its schematic. Table 12 gives
+the results. The ten-halving search ran 300 transients at each corner.
+
+| Corner | Sigma before and after | Largest difference of one seed | Newton iterations before and after | User CPU before and after | Transients after |
+|---|---|---:|---|---|---:|
+| tt | 5.8032 and 5.8032 mV | 0.00001 mV | 1115999 and 692141 (38% fewer) | 483.9 and 298.1 s | 186 |
+| ss_cold | 5.6246 and 5.6246 mV | 0.0001 mV | 1205451 and 740381 (39% fewer) | 497.4 and 336.2 s | 184 |
+| ff_hot | 6.0534 and 6.0534 mV | 0.0001 mV | 1199276 and 778670 (35% fewer) | 456.4 and 355.8 s | 195 |
+
+Every one of the 180 trip points fell in the same cell as before. The
+offsets differ only in the last printed digit (-13.6718 against -13.6719
+mV for the exact -13.671875 mV), because the ten-halving search carried
+rounding into the cell centre. No sample stopped with "Timestep too
+small", so the change was kept at its first attempt.
+
+The user CPU at ff_hot fell by only 22% although the iterations fell by
+35%, because this machine's CPU time per iteration varies with what else
+runs (sections 7 and 8). The 30 ff_hot decks that signoff wrote in both
+runs were therefore rerun by hand with ngspice, one deck of each search at
+once, and took 553.6 s and 371.5 s of user CPU (33% less) for the same
+iteration counts and offsets. Over the three corners the bench took
+1437.7 s before and 990.1 s after in the signoff runs, about 7.5
+CPU-minutes less. No `.ci/run` was made with the new search.
