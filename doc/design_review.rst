@@ -267,12 +267,12 @@ lose margin or leave behaviour undefined.
      - CI spent 160 CPU-minutes on 8 cores with the test-mode run cut
        short. CI's limit is 120 minutes, and a machine may have 2 cores.
      - S
-     - qoffset takes ten halvings at a 2 ns largest step, and the
-       quantiser's own configuration runs the trip search and resolve run
-       alone. Every deck runs on one ngspice thread, the agreement reads the
-       dc_pos run (C5), and the modulator's configuration runs at most three
-       simulations at once (failure note on CI time). No row, corner or
-       sample count changed.
+     - qoffset searches the grid of ten halvings at a 2 ns largest step,
+       stepping out from zero before it halves, and the quantiser's own
+       configuration runs the trip search and resolve run alone. Every deck
+       runs on one ngspice thread and the modulator's configuration runs at
+       most three simulations at once (failure note on CI time). No row,
+       corner or sample count changed.
      - ``.ci/run`` prints the core count and the CPU time of the whole run:
        ``.ci/run`` of commit b71f55d took 162 CPU-minutes (9723 s user)
        and 3238 s wall on 8 cores, green; that of commit 0bcd0c1 took 194,
