@@ -365,6 +365,15 @@ other block. Table 5 names the runs.
        of commit 6e12d86: the same chain at ss_cold and ff_hot, where the
        rows are not set. Both reached TDONE on edge 1058 with code 0
        against 0 counted; 0 and 1 segments ran again.
+   * - T3
+     - ``make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"`` on the
+       decks of commit feb4915, with the gain boost held to 75%
+       cancellation: the same chain at the three corners at once, one run
+       folder each. Every corner reached TDONE on edge 1058 with code 0
+       against 0 counted; 0, 0 and 2 segments ran again, and the rows at
+       tt were held from the joined segments by ``python3 -m
+       ampwell.topcheck``. Each run took 47 to 51 minutes on one core,
+       1620 to 1763 Newton iterations a clock.
    * - O1
      - ``make dout`` at commit 9ea19c0: the DC deck at chgtol 1e-16, once at
        each corner at the input of one DC bench.
@@ -709,10 +718,11 @@ starting states, the code fell 2.45 counts under and 2.60 counts over 1024
 times the offset (``make testcount``, model).
 
 The whole modulator ran this sequence on transistors with TEST high from
-power-up and +0.5 of full scale held at the pins (run T1). TDONE rose on
-the 1058th rising CLK edge of the run, with reset released before the
-second, and the code read on SDO was 0, equal to the count of the bits that
-testctl saw, so the inputs were disconnected from Cs1.
+power-up and +0.5 of full scale held at the pins (run T3, at tt, ss_cold
+and ff_hot). TDONE rose on the 1058th rising CLK edge of the run, with
+reset released before the second, and the code read on SDO was 0, equal to
+the count of the bits that testctl saw, so the inputs were disconnected
+from Cs1.
 
 6 Typical Curves
 ================
@@ -779,10 +789,11 @@ best figure so far.
    * - Test-mode code against the bits counted, TDONE edge, and the code
        with +0.5 of full scale at the pins
      - 0 LSB, 0 edges, at most 8 LSB
-     - Met in run T1 (code 0 against 0 counted, TDONE on the 1058th edge),
-       outside CI. Run T2 gave the same at ss_cold and ff_hot. The test-mode deck that CI runs has testctl in Icarus,
-       which cannot go on from a checkpoint, and stops, so these rows stay
-       open as tool limits.
+     - Met in run T3 on the present netlist (code 0 against 0 counted,
+       TDONE on the 1058th edge at tt, ss_cold and ff_hot), outside CI. The
+       test-mode deck that CI runs has testctl in Icarus, which cannot go
+       on from a checkpoint, and stops, so these rows stay open as tool
+       limits.
    * - Ones density errors, power and start-up (Table 6)
      - as in Table 6
      - Met at every corner from the joined segments of the runs D2. signoff

@@ -325,3 +325,14 @@ lose margin or leave behaviour undefined.
      - ``ota_loop`` at every corner: 83 deg to 89 deg, rows ``ota1_cm_pm``
        and ``ota2_cm_pm``; kick settling to 1% in 460 ns to 610 ns with
        8% to 11% overshoot (OTA failure note, section 12).
+   * - D5
+     - The test-mode rows were met by ``make testmode-full`` on the decks of
+       commit b247a9d, 25 commits before the OTA resize, and the present
+       netlist had not reached TDONE.
+     - M
+     - ``make testmode-full`` was run at tt, ss_cold and ff_hot on the
+       netlist with the gain boost of D1.
+     - ``make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"`` on the
+       decks of commit feb4915: TDONE on edge 1058 and code 0 against 0
+       counted at every corner, with 0, 0 and 2 segments run again
+       (datasheet, run T3).

@@ -61,7 +61,7 @@ fresh clone with an empty HOME (signoff's report of `signoff run
 signoff/ampwell.toml`): the model's figures come from block simulations of
 the extracted quantiser and the schematic OTAs, and the agreement's
 transistor run, the dc_pos run at the same corner, simulates the extracted
-quantiser and every other block from its schematic. (t) is `make testmode-full` on the decks of commit b247a9d,
+quantiser and every other block from its schematic. (t) is `make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"` on the decks of commit feb4915,
 the test-mode deck to TDONE with testctl through Verilator, read from the
 joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
@@ -71,9 +71,9 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Ones density error at zero input | at most 0.02 | 0.000000 (d, 1 restart) | 0.000000 (d, 4 restarts) | 0.000000 (d) | `make dc_zero` |
 | Ones density error at +0.5 of full scale | at most 0.02 | 0.000000 (d, 3 restarts) | 0.00012 (d, 2 restarts) | 0.00024 (d) | `make dc_pos` |
 | Power from every supply, reference and bias source | at most 250 uW | 121.3 uW (d) | 110.1 uW (d) | 144.3 uW (d) | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | 0 (t, 5 restarts); CI's Icarus deck stops at 37.9 us (pending) | | | `make testmode-full` |
-| TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | | | `make testmode-full` |
-| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | | | `make testmode-full` |
+| Test-mode code against the bits it counted | 0 LSB | 0 (t, no restart); CI's Icarus deck stops (pending) | 0 (t, no restart) | 0 (t, 2 restarts) | `make testmode-full` |
+| TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | 0, edge 1058 (t) | 0, edge 1058 (t) | `make testmode-full` |
+| Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | 0 (t) | 0 (t) | `make testmode-full` |
 | Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 81.76 dB at -4.0 dBFS (c) | 81.59 dB at -6.0 dBFS (c) | 81.46 dB at -3.5 dBFS (c) | `make model` |
 | OTA 1 in-band input noise, an estimate from .noise (model bench) | at most 8.8 uV (plan's budget) | 8.00 uV (c) | 7.87 uV (c) | 8.69 uV (c) | `make model` |
 | Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000121 (3 restarts) (c) | 0.000121 (2 restarts) (c) | 0.000182 (c) | `make agreement` |
