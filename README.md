@@ -50,8 +50,9 @@ other block from its schematic; the DC and start-up figures were read from
 the joined segments by `python3 -m ampwell.post` of that commit, because
 signoff gives none for a run that stopped and went on. The ones density is
 that of the bit that the capture flip-flop samples (see below). Figures marked (a)
-come from `signoff sim` of ota_loop and ota_offset (30 samples) at commit
-6e12d86, schematic. The quantiser's own figures come from `make test` on
+come from `signoff sim` of ota_loop and ota_offset (30 samples) on the OTA
+of commit 9544aa3, the common-mode margins from ota_loop's post command at
+commit feb4915, schematic. The quantiser's own figures come from `make test` on
 commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
@@ -86,12 +87,15 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Wrong decisions at +10 mV and -10 mV, extracted | 0 | 0 at every corner | | | `make quantiser` |
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
-| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.47 mV (a) | 0.46 mV (a) | 0.46 mV (a) | `make ota_offset` |
-| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 23.5 mV (a) | 23.4 mV (a) | 24.5 mV (a) | `make ota_offset` |
-| OTA 2 DC gain, lowest over its swing | at least 60 dB | 71.2 dB (a) | 69.6 dB (a) | 64.0 dB (a) | `make ota_loop` |
-| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 68.6 and 83.5 deg (a) | 76.5 and 85.8 deg (a) | 59.0 and 81.0 deg (a) | `make ota_loop` |
-| OTA 1 and OTA 2 common-mode phase margin | at least 45 deg | 65.7 and 69.7 deg (a) | 65.7 and 69.6 deg (a) | 65.2 and 69.7 deg (a) | `make ota_loop` |
-| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 415 and 216 mV (a) | 314 and 213 mV (a) | 580 and 217 mV (a) | `make ota_loop` |
+| OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.46 mV (a) | 0.46 mV (a) | 0.46 mV (a) | `make ota_offset` |
+| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 21.7 mV (a) | 21.6 mV (a) | 22.6 mV (a) | `make ota_offset` |
+| OTA 2 DC gain, lowest over its swing | at least 60 dB | 65.6 dB (a) | 64.5 dB (a) | 61.0 dB (a) | `make ota_loop` |
+| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 68.9 and 83.6 deg (a) | 76.7 and 85.9 deg (a) | 59.3 and 81.1 deg (a) | `make ota_loop` |
+| OTA 1 and OTA 2 common-mode phase margin, broken at the second-stage drains | at least 45 deg | 86.7 and 83.5 deg (a) | 88.5 and 82.3 deg (a) | 87.1 and 86.0 deg (a) | `make ota_loop` |
+| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 414 and 217 mV (a) | 313 and 214 mV (a) | 580 and 218 mV (a) | `make ota_loop` |
+| OTA 1 and OTA 2 gain-boost cancellation | at most 75% (project) | 57.2% and 55.7% (a) | 48.4% and 45.5% (a) | 56.1% and 49.8% (a); 72.5% and 74.1% at 0 C, 0.85 V | `make ota_loop` |
+| OTA 1 and OTA 2 DC gain with its sign, worst of 30 samples at ff, 0 C, 0.85 V | at least 1000 V/V (project) | | | 2810 and 2352 V/V (a) | `make ota_loop CORNER=ff_hot` |
+| Common-mode kick settling to 1%, OTA 1 and OTA 2 | none (a view of the margin) | 474 and 576 ns (a) | 508 and 610 ns (a) | 460 and 564 ns (a) | `make ota_loop` |
 | Bootstrapped switch on-resistance | at most 2 kohm | 0.19 kohm | 0.30 kohm | 0.16 kohm | `make switches` |
 | Worst gate-oxide voltage of the bootstrapped switch | at most 1.2 V | 0.95 V | 0.88 V | 1.01 V | `make switches` |
 | Reference switch on-resistance | at most 3 kohm | 1.10 kohm (earlier run) | 2.10 kohm (earlier run) | 0.66 kohm | `make switches` |
