@@ -387,7 +387,10 @@ other block. Table 5 names the runs.
        configuration adds.
    * - A1
      - ``signoff sim`` of ota_loop, and of ota_offset with 30 mismatch
-       samples, at commit 6e12d86.
+       samples, on the OTA of commit 9544aa3 (gain boost 0.45 µm wide);
+       the common-mode margins from ota_loop's post command at commit
+       feb4915, which breaks every common-mode loop at the second-stage
+       drains.
    * - S1
      - ``signoff sim signoff/ampwell.toml switches`` at every corner at
        commit bf7fecf with the switches bench's .ic start of commit 5269d60
@@ -549,44 +552,60 @@ sets at one corner is given with that corner.
      - Q2
    * - OTA 1 offset sigma, 30 samples
      - at most 1.5 mV
-     - 0.47 mV
+     - 0.46 mV
      - 0.46 mV
      - 0.46 mV
      - schematic
      - A1
    * - OTA 1 output common mode off VCM, worst of 30 samples
      - at most 30 mV
-     - 23.5 mV
-     - 23.4 mV
-     - 24.5 mV
+     - 21.7 mV
+     - 21.6 mV
+     - 22.6 mV
      - schematic
      - A1
    * - OTA 1 and OTA 2 differential phase margin
      - at least 55°
-     - 68.6° and 83.5°
-     - 76.5° and 85.8°
-     - 59.0° and 81.0°
+     - 68.9° and 83.6°
+     - 76.7° and 85.9°
+     - 59.3° and 81.1°
      - schematic
      - A1
    * - OTA 1 and OTA 2 common-mode phase margin
      - at least 45°
-     - 65.7° and 69.7°
-     - 65.7° and 69.6°
-     - 65.2° and 69.7°
+     - 86.7° and 83.5°
+     - 88.5° and 82.3°
+     - 87.1° and 86.0°
      - schematic
      - A1
    * - OTA 2 DC gain, lowest over its swing
      - at least 60 dB
-     - 71.2 dB
-     - 69.6 dB
-     - 64.0 dB
+     - 65.6 dB
+     - 64.5 dB
+     - 61.0 dB
+     - schematic
+     - A1
+   * - OTA 1 and OTA 2 gain-boost cancellation (project row; also at ff,
+       0 °C, 0.85 V: 72.5% and 74.1%)
+     - at most 75%
+     - 57.2% and 55.7%
+     - 48.4% and 45.5%
+     - 56.1% and 49.8%
+     - schematic
+     - A1
+   * - OTA 1 and OTA 2 DC gain with its sign, worst of 30 samples at ff,
+       0 °C, 0.85 V (project row)
+     - at least 1000 V/V
+     -
+     -
+     - 2810 and 2352 V/V
      - schematic
      - A1
    * - Input-pair tail and pair VSD, worse OTA
      - at least 150 mV
-     - 415 and 216 mV
-     - 314 and 213 mV
-     - 580 and 217 mV
+     - 414 and 217 mV
+     - 313 and 214 mV
+     - 580 and 218 mV
      - schematic
      - A1
    * - Bootstrapped switch on-resistance, 0.17 V to 0.73 V
