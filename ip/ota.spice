@@ -39,14 +39,14 @@ XM3     d1n   ncm   vss   vss   sg13_lv_nmos w=32u  l=4u ng=8
 XM4     d1p   ncm   vss   vss   sg13_lv_nmos w=32u  l=4u ng=8
 
 * cross-coupled gain boost
-* Cancels 45% to 57% of the first-stage output conductance at the corners
-* and 74% at ff, 0 C, 0.85 V, the crossing where it cancels most. It shares
-* the second stage's length and gate voltage, so its current follows XM5,
-* but its gm over the loads' conductance still falls by about a quarter
-* from 0 C to 85 C. Past 100% the first stage has a negative conductance
-* and latches, so the width is set at that crossing.
-XM3X    d1n   d1p   vss   vss   sg13_lv_nmos w=0.45u l=1.5u
-XM4X    d1p   d1n   vss   vss   sg13_lv_nmos w=0.45u l=1.5u
+* Cancels 44% to 56% of the first-stage output conductance at the corners
+* and 74% at ff, 0 C, 0.85 V with wcs passives, where it cancels most. It
+* shares the second stage's length and gate voltage, so its current follows
+* XM5, but its gm over the loads' conductance still falls by about a
+* quarter from 0 C to 85 C. Past 100% the first stage has a negative
+* conductance and latches, so the width is set at that crossing.
+XM3X    d1n   d1p   vss   vss   sg13_lv_nmos w=0.44u l=1.5u
+XM4X    d1p   d1n   vss   vss   sg13_lv_nmos w=0.44u l=1.5u
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
