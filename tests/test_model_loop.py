@@ -181,9 +181,35 @@ def test_swapped_quantiser_sign_breaks_the_loop():
 
 def test_parameter_case_gives_its_peak():
     values = parameters.read(CASES / "model_parameters_tt.txt")
-    levels, sndr = bench.sweep(values, levels=[-5.0, -4.0, -3.0])
-    best, _ = spectrum.peak(levels, sndr)
+    levels, by_seed = bench.sweep(values, levels=[-5.0, -4.0, -3.0], seeds=(1, 2))
+    assert by_seed.shape == (3, 2)
+    best, _, deviation, spread = bench.peak(levels, by_seed)
     assert 77.0 < best < 84.0
+    assert 0.0 < deviation < 2.0 and spread >= deviation
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_takes_the_highest_mean_over_seeds(order):
+    # -5 dBFS holds the highest single run, -4 dBFS the highest mean
+    levels = np.array([-6.0, -5.0, -4.0])[::order]
+    by_seed = np.array([[70.0, 71.0, 72.0], [77.0, 84.0, 77.0], [79.0, 80.0, 81.0]])[::order]
+    best, where, deviation, spread = bench.peak(levels, by_seed)
+    assert (best, where) == (80.0, -4.0)
+    assert deviation == pytest.approx(1.0)
+    assert spread == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("by_seed", [np.array([[80.0], [81.0]]), np.array([[80.0, np.nan], [81.0, 82.0]]),
+                                     np.array([80.0, 81.0])])
+def test_peak_without_two_finite_seeds_fails(by_seed):
+    with pytest.raises(spectrum.SpectrumError):
+        bench.peak([-5.0, -4.0], by_seed)
+
+
+def test_sweep_needs_two_seeds():
+    values = parameters.read(CASES / "model_parameters_tt.txt")
+    with pytest.raises(ValueError):
+        bench.sweep(values, levels=[-4.0], seeds=(1,))
 
 
 def test_parameter_file_round_trip(tmp_path):
