@@ -139,14 +139,16 @@ class Quantiser:
         return v
 
 
-def modulate_nonideal(u, loop, seed=1):
+def modulate_nonideal(u, loop, seed=1, trace=None):
     """The loop of modulate() with each block's terms; returns bits.
 
     loop holds integrator1, integrator2, quantiser, the per-sample noise
     sigmas (sigma_input for kT/C of integrator 1 and OTA 1 noise, sigma_x1
     for kT/C of integrator 2, in units of full scale) and kick, the share of
     the previous DAC level that integrator 2's sampling leaves on x1 after
-    the phase-1 settling.
+    the phase-1 settling. A trace list, where given, receives for each clock
+    the x1 that integrator 2 samples, x2 as the quantiser takes it, the
+    decision and the decision before it.
     """
     u = np.asarray(u, dtype=float)
     if u.ndim != 1:
@@ -168,6 +170,8 @@ def modulate_nonideal(u, loop, seed=1):
         v = quantiser.decide(x2, previous)
         bits[n] = 1 if v > 0 else 0
         sampled = x1 + kick * (previous - x1) + noise_x1[n]
+        if trace is not None:
+            trace.append((sampled, x2, v, previous))
         x2 = second.step(x2, sampled - v)
         x1 = first.step(x1, un + noise_input[n] - v)
     return bits

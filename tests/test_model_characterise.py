@@ -227,93 +227,28 @@ def test_model_density_at_half_scale():
     assert agreement.model_density(values, -0.5) == pytest.approx(0.25, abs=0.005)
 
 
-def test_transistor_density_needs_a_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+def test_a_run_that_stopped_short_fails(tmp_path):
+    (tmp_path / "segments.txt").write_text("0 0.0\n")
+    (tmp_path / "seg0").write_text("time v(bit)\n0 0\n1e-6 0\n2e-6 1.2\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.transistor_table(tmp_path)
+
+
+def test_a_missing_run_fails(tmp_path):
     with pytest.raises(Exception):
-        agreement.transistor_density(tmp_path)
+        agreement.transistor_table(tmp_path)
 
 
-# -----------------------------------------------------------------------------
-# The dc_pos run as the agreement's transistor run
-# -----------------------------------------------------------------------------
-
-RUSAGE = "Transient iterations = 120\nAccepted timepoints = 30\nRejected timepoints = 4\n"
-HEADER = "* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=0.9\n"
-
-
-CELLS = "* cells\n.subckt ota a b\nM1 a b 0 0 n w=1u\n.ends ota\n"
+def test_the_deck_saves_both_integrators():
+    run = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "root": ROOT}
+    saved = [line for line in agreement.modulator_deck(run).splitlines() if line.startswith("set keep")]
+    assert len(saved) == 1
+    for node in ("v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.p1d)", "v(xdut.rst)", "v(bit)"):
+        assert node in saved[0].split()
 
 
-def signoff_tree(tmp_path, cells=CELLS, deck=None, log="restarts = 1\n"):
-    """A sign-off output tree with an agreement run folder and a dc_pos one."""
-    own = tmp_path / "spec" / "agreement" / "tt"
-    dc = tmp_path / "spec" / "dc_pos" / "tt"
-    own.mkdir(parents=True)
-    dc.mkdir(parents=True)
-    (own / "header.spice").write_text(HEADER)
-    (own / "cells.spice").write_text(CELLS)
-    (dc / "cells.spice").write_text(cells)
-    if deck is None:
-        deck = HEADER + ".include cells.spice\n.param fs=0.5\n"
-    (dc / "run.sp").write_text(deck)
-    if log is not None:
-        (dc / "run.log").write_text(log)
-    run = {"folder": own, "header": own / "header.spice", "netlist": own / "cells.spice"}
-    return run, dc
-
-
-def test_the_same_deck_is_recognised(tmp_path):
-    # signoff adds the standard cells that the dc_pos deck uses, and its own title
-    run, dc = signoff_tree(tmp_path, cells="* The cells of bench dc_pos\n" + CELLS + ".subckt inv y a\n.ends inv\n")
-    assert agreement.same_deck(dc, run) is None
-
-
-def test_a_missing_subcircuit_is_another_deck(tmp_path):
-    run, dc = signoff_tree(tmp_path, cells="* no cells\n")
-    assert "ota" in agreement.same_deck(dc, run)
-
-
-@pytest.mark.parametrize("change", ["cells", "header", "input", "no netlist line"])
-def test_another_deck_is_not_taken(tmp_path, change):
-    deck = HEADER + ".include cells.spice\n.param fs=0.5\n"
-    cells = CELLS
-    if change == "cells":
-        cells = CELLS.replace("w=1u", "w=2u")
-    elif change == "header":
-        deck = deck.replace("mos_tt", "mos_ss")
-    elif change == "input":
-        deck = deck.replace("fs=0.5", "fs=-0.5")
-    else:
-        deck = deck.replace(".include cells.spice\n", "")
-    run, dc = signoff_tree(tmp_path, cells=cells, deck=deck)
-    assert agreement.same_deck(dc, run)
-    assert agreement.shared_run(run, {}, waits=0, poll_s=0) is None
-
-
-def test_an_ended_dc_run_is_read(tmp_path, monkeypatch):
-    run, dc = signoff_tree(tmp_path, log=RUSAGE + "restarts = 3\n")
-    monkeypatch.setattr(agreement, "transistor_density", lambda folder: 0.75)
-    cost = {}
-    restarts, density = agreement.shared_run(run, cost, waits=0, poll_s=0)
-    assert density == 0.75
-    assert restarts == 3
-    assert cost["transistor_newton"] == 120
-
-
-def test_a_dc_run_still_going_is_not_read(tmp_path, monkeypatch):
-    run, dc = signoff_tree(tmp_path, log=RUSAGE)
-    monkeypatch.setattr(agreement, "transistor_density", lambda folder: 0.75)
-    assert agreement.shared_run(run, {}, waits=2, poll_s=0) is None
-
-
-def test_a_dc_run_that_stopped_short_is_not_read(tmp_path):
-    # no segments at all: the density cannot be read, so the bench runs its own
-    run, dc = signoff_tree(tmp_path)
-    assert agreement.shared_run(run, {}, waits=0, poll_s=0) is None
-
-
-def test_no_dc_run_beside_it(tmp_path):
-    run, dc = signoff_tree(tmp_path)
-    import shutil
-    shutil.rmtree(dc)
-    assert agreement.shared_run(run, {}, waits=0, poll_s=0) is None
+@pytest.mark.parametrize("count", [0, 2])
+def test_a_fixture_without_one_save_list_fails(count):
+    lines = ["* fixture"] + ["set keep = ( v(bit) )"] * count
+    with pytest.raises(agreement.AgreementError):
+        agreement.keep_states(lines)
