@@ -12,16 +12,19 @@ from pathlib import Path
 
 import numpy as np
 
+from ampwell import restart
+
 from . import spectrum
 from .loop import BOLTZMANN
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
 PERIOD_NS = 390.625
-# Clock budget: every phase is high for at least 175 ns, and D must stand
-# 30 ns before the DAC switches close.
-SETTLE_TIME_NS = 175.0
-LATCH_WINDOW_NS = SETTLE_TIME_NS - 30.0
+
+# The clock generator's own bench, run here on the sign-off netlist
+CLOCK_BENCH = "bench/clkgen.sp"
+# D must stand this long before the DAC switches close
+DAC_SETUP_NS = 30.0
 
 OVERDRIVES_MV = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 PRIME_MV = 50.0
@@ -455,6 +458,66 @@ def characterise_delay(run, trips, cost):
 
 
 # -----------------------------------------------------------------------------
+# Clock
+# -----------------------------------------------------------------------------
+
+RELATIVE_INCLUDE = re.compile(r"^\s*\.include\s+\.\./(\S+)\s*$", re.IGNORECASE)
+
+
+def clock_deck(run):
+    """The clock bench's circuit on the sign-off netlist, with the model's own measures.
+
+    A block that the bench includes from ip/ is dropped where the netlist
+    holds every subcircuit of it, as signoff drops a deck's own cells.
+    """
+    path = Path(run["root"]) / CLOCK_BENCH
+    try:
+        text = path.read_text()
+        circuit = restart.circuit_lines(text, starting_state=True)
+    except (OSError, restart.RestartError) as error:
+        raise CharacterisationError(f"cannot read the circuit of {path}: {error}") from error
+    cells = subcircuits(Path(run["netlist"]).read_text(errors="replace"))
+    body = []
+    for line in circuit[1:]:
+        match = RELATIVE_INCLUDE.match(line)
+        if match:
+            included = Path(run["root"]) / match.group(1)
+            names = subcircuits(included.read_text(errors="replace")) if included.is_file() else {}
+            if not names or not set(names) <= set(cells):
+                body.append(f".include {included}")
+            continue
+        body.append(line)
+    measures = (DECKS / "clock_measures.spice").read_text()
+    return "\n".join([circuit[0], f".include {run['header']}", f".include {run['netlist']}"] + body
+                      + [measures, ".end"]) + "\n"
+
+
+def clock_times(figures, deck="model_clkgen.sp"):
+    """Settling time and decision window in ns from the clock run's figures.
+
+    The integrators settle while a phase is high, so the settling time is
+    the shortest high time of p1, p1d, p2 and p2d. The quantiser decides
+    from rst falling, and D must stand DAC_SETUP_NS before p2d rises and
+    closes the DAC switches on it. The decision window is the shorter of
+    that and the time that rst stays low, after which the quantiser is
+    reset.
+    """
+    if figure(figures, "stale_edges", deck) != 0:
+        raise CharacterisationError(f"{deck}: {figures['stale_edges']:g} clock edges not found in their windows")
+    settle = figure(figures, "high_min_ns", deck)
+    window = min(figure(figures, "decide_to_dac_ns", deck) - DAC_SETUP_NS, figure(figures, "reset_low_ns", deck))
+    if not 0 < settle < PERIOD_NS / 2 or not 0 < window < PERIOD_NS / 2:
+        raise CharacterisationError(f"{deck}: settling time {settle:.4g} ns and decision window {window:.4g} ns "
+                                    f"do not fit half a clock")
+    return {"settle_time_ns": settle, "latch_window_ns": window}
+
+
+def characterise_clock(run, cost):
+    figures = ngspice(run["folder"], "model_clkgen", clock_deck(run), cost)
+    return clock_times(figures)
+
+
+# -----------------------------------------------------------------------------
 # Everything
 # -----------------------------------------------------------------------------
 
@@ -462,7 +525,8 @@ def characterise(run):
     """All model parameters at the run's corner, and the simulation cost."""
     prepare(run["folder"])
     cost = {}
-    values = {"temp_c": run["temp_c"], "settle_time_ns": SETTLE_TIME_NS, "latch_window_ns": LATCH_WINDOW_NS}
+    values = {"temp_c": run["temp_c"]}
+    values.update(characterise_clock(run, cost))
     values.update(characterise_ota(run, capacitor_sizes(run["root"]), cost))
     trips = characterise_trip(run, cost)
     values.update(trips)

@@ -173,6 +173,62 @@ def test_schedule_sources_hold_each_slot():
 
 
 # -----------------------------------------------------------------------------
+# Clock
+# -----------------------------------------------------------------------------
+
+CLOCK = {"high_min_ns": 186.5, "reset_low_ns": 187.8, "decide_to_dac_ns": 196.0, "stale_edges": 0.0}
+
+
+def test_clock_times_from_the_clock_run():
+    times = characterise.clock_times(dict(CLOCK))
+    assert times == {"settle_time_ns": 186.5, "latch_window_ns": pytest.approx(166.0)}
+
+
+@pytest.mark.parametrize("reset_low, decide, window", [(150.0, 196.0, 150.0), (187.8, 170.0, 140.0)])
+def test_the_shorter_decision_limit_is_taken(reset_low, decide, window):
+    figures = dict(CLOCK, reset_low_ns=reset_low, decide_to_dac_ns=decide)
+    assert characterise.clock_times(figures)["latch_window_ns"] == pytest.approx(window)
+
+
+@pytest.mark.parametrize("name", ["high_min_ns", "reset_low_ns", "decide_to_dac_ns", "stale_edges"])
+def test_a_clock_figure_missing_fails(name):
+    figures = dict(CLOCK)
+    del figures[name]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.clock_times(figures)
+
+
+@pytest.mark.parametrize("change", [{"stale_edges": 1.0}, {"high_min_ns": 250.0}, {"decide_to_dac_ns": 20.0},
+                                    {"high_min_ns": float("nan")}])
+def test_a_stale_or_impossible_clock_run_fails(change):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.clock_times(dict(CLOCK, **change))
+
+
+def test_the_clock_deck_takes_the_cells_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "ip/clkgen.spice").read_text() + (ROOT / "ip/bootsw.spice").read_text())
+    run = {"header": tmp_path / "header.spice", "netlist": netlist, "root": ROOT}
+    lines = characterise.clock_deck(run).splitlines()
+    assert lines[0] == (ROOT / characterise.CLOCK_BENCH).read_text().splitlines()[0]
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    # dacsw is not in this netlist, so the bench's own copy stays
+    assert includes == [str(run["header"]), str(netlist), str(ROOT / "ip/dacsw.spice")]
+    assert sum(line.strip() == ".control" for line in lines) == 1
+    assert 'echo "decide_to_dac_ns = $&decide_to_dac_ns"' in lines
+    assert lines[-1] == ".end"
+
+
+def test_a_clock_bench_without_its_end_fails(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench/clkgen.sp").write_text("title\n.control\ntran 1n 1u\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.clock_deck({"header": tmp_path / "h", "netlist": netlist, "root": tmp_path})
+
+
+# -----------------------------------------------------------------------------
 # Decks and files
 # -----------------------------------------------------------------------------
 
