@@ -1,8 +1,8 @@
 # ==============================================================================
-# model.mk     Model runs, plots and agreement
+# model.mk     Model runs, plots, agreement and its residual limit
 # ==============================================================================
 
-.PHONY: model agreement
+.PHONY: model agreement residual-limit fault-residual
 
 # One corner into its own run folder, then the plots from every corner's run
 # that exists (make model CORNER=ss_cold adds that corner to the corner plot).
@@ -12,3 +12,35 @@ model: layout
 
 agreement: layout
 	$(SIGNOFF) sim $(CONFIG) agreement --corner $(CORNER) --out build/agreement/$(CORNER) -j 1
+
+# ------------------------------------------------------------------------------
+# Residual limit and the planted OTA fault, outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench at one corner, then each OTA term of the model degraded
+# until the peak SNDR falls by 1 dB: two model runs at once, about
+# 20 CPU-minutes.
+LIMIT_RUN := build/residual_limit/$(CORNER)
+
+residual-limit: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(LIMIT_RUN) -j 1
+	$(PYTHON) -m model.residual_limit $(LIMIT_RUN)/spec/model/$(CORNER)/model_parameters.txt --jobs 2
+
+# The committed tree is copied into build/, the planted fault applied to the
+# copy and its agreement bench run at tt, about 15 CPU-minutes. signoff sim
+# exits non-zero on a failed row, so the outcome is decided by the residual
+# rows alone: the target fails unless one of them fails.
+FAULT_PATCH := tests/faults/ota1_miller_length.patch
+FAULT_DIR   := build/fault_residual
+
+fault-residual:
+	rm -rf $(FAULT_DIR)
+	mkdir -p $(FAULT_DIR)/tree
+	git archive HEAD | tar -x -C $(FAULT_DIR)/tree
+	git rev-parse HEAD > $(FAULT_DIR)/commit
+	patch -p1 -d $(FAULT_DIR)/tree < $(FAULT_PATCH)
+	$(MAKE) -C $(FAULT_DIR)/tree --no-print-directory layout
+	cd $(FAULT_DIR)/tree && $(SIGNOFF) sim $(CONFIG) agreement --corner tt --out $(CURDIR)/$(FAULT_DIR)/run -j 1 \
+	    > $(CURDIR)/$(FAULT_DIR)/signoff.log 2>&1 || true
+	@echo "commit $$(cat $(FAULT_DIR)/commit) with $(FAULT_PATCH), agreement at tt:"
+	$(PYTHON) -m model.residual $(FAULT_DIR)/run/spec/agreement/tt/command.log --config $(CONFIG) --expect fail
