@@ -17,7 +17,7 @@ from .loop import modulate_nonideal
 LOSS_DB = 1.0
 GROWTH = 4.0
 LARGEST = GROWTH ** 8
-HALVINGS = 4
+HALVINGS = 6
 
 # Each term is scaled by a factor of one or more: the OTA's input error over
 # its swing (gain divided by the factor), its unity-gain frequency (settling
@@ -94,31 +94,26 @@ def residual_against(nominal, values):
 # -----------------------------------------------------------------------------
 
 def one_db_factor(loss, growth=GROWTH, largest=LARGEST, halvings=HALVINGS):
-    """Factor at which loss(factor) reaches LOSS_DB, or None if it does not by largest.
+    """Smallest factor found at which loss(factor) reaches LOSS_DB, or None if none does by largest.
 
-    The factor grows by growth until the loss reaches LOSS_DB, the bracket is
-    halved in log scale halvings times, and the factor is interpolated in
-    log scale between the bracket's ends.
+    The factor grows by growth until the loss reaches LOSS_DB, and the
+    bracket is then halved in log scale halvings times. The loss of a slew
+    error jumps by several dB over a few percent of the factor, so the upper
+    end of the bracket is taken, which costs at least LOSS_DB, and not an
+    interpolation inside it.
     """
-    low, low_loss = 1.0, 0.0
-    high = growth
-    while True:
-        high_loss = loss(high)
-        if high_loss >= LOSS_DB:
-            break
-        low, low_loss = high, high_loss
+    low, high = 1.0, growth
+    while loss(high) < LOSS_DB:
         if high >= largest:
             return None
-        high *= growth
+        low, high = high, high * growth
     for _ in range(halvings):
         middle = math.sqrt(low * high)
-        middle_loss = loss(middle)
-        if middle_loss >= LOSS_DB:
-            high, high_loss = middle, middle_loss
+        if loss(middle) >= LOSS_DB:
+            high = middle
         else:
-            low, low_loss = middle, middle_loss
-    share = (LOSS_DB - low_loss) / (high_loss - low_loss) if high_loss > low_loss else 1.0
-    return math.exp(math.log(low) + min(max(share, 0.0), 1.0) * math.log(high / low))
+            low = middle
+    return high
 
 
 def search(values, peak):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from ampwell import waveform
-from model import loop, parameters, residual
+from model import loop, parameters, residual, residual_limit
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = residual.PERIOD
@@ -251,3 +251,46 @@ def test_a_log_without_residuals_fails(tmp_path):
     arguments = write_case(tmp_path, 0.1, 0.1)
     (tmp_path / "command.log").write_text("error: ngspice exited 1\n")
     assert residual.main(arguments + ["--expect", "fail"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Residual limit search
+# -----------------------------------------------------------------------------
+
+def test_the_search_finds_a_smooth_loss():
+    factor = residual_limit.one_db_factor(lambda f: 0.1 * f)
+    assert 10.0 <= factor < 10.0 * 4 ** (1 / 64) * 1.0001
+
+
+def test_the_search_takes_the_costly_side_of_a_step():
+    tried = []
+
+    def loss(factor):
+        tried.append(factor)
+        return -1.0 if factor < 3.0 else 6.0
+    factor = residual_limit.one_db_factor(loss)
+    assert loss(factor) >= residual_limit.LOSS_DB
+    assert factor < 3.0 * 1.03
+
+
+def test_a_loss_never_reached_gives_none():
+    assert residual_limit.one_db_factor(lambda f: 0.5) is None
+
+
+def test_a_degraded_gain_scales_the_error_table():
+    values = parameters.read(CASES / "model_parameters_tt.txt")
+    changed = residual_limit.degraded(values, "gain", 1, 10.0)
+    assert np.allclose(changed["ota1_vid_v"], 10 * values["ota1_vid_v"])
+    assert np.array_equal(changed["ota2_vid_v"], values["ota2_vid_v"])
+    slower = residual_limit.degraded(values, "slew", 2, 2.0)
+    assert slower["ota2_slew_v_per_us"] == values["ota2_slew_v_per_us"] / 2
+    with pytest.raises(residual_limit.LimitError):
+        residual_limit.degraded(values, "settling", 1, 0.5)
+
+
+def test_the_nominal_model_against_itself_leaves_nothing():
+    values = parameters.read(CASES / "model_parameters_tt.txt")
+    same = residual_limit.residual_against(values, values)
+    assert same["x1"] < 1e-9 and same["x2"] < 1e-9
+    slower = residual_limit.residual_against(values, residual_limit.degraded(values, "gain", 1, 30.0))
+    assert slower["x1"] > 0.1 and slower["x2"] == 0.0
