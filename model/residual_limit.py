@@ -7,7 +7,6 @@ import math
 import subprocess
 import sys
 from multiprocessing import Pool
-from pathlib import Path
 
 import numpy as np
 
