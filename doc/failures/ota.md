@@ -126,34 +126,34 @@ After the input-pair resize of section 10, the cross-coupled pair (0.65 um by 1.
 
 The operating points show why the share moves (OTA 1, phase-2 copy, schematic). The loads' conductance stays near 0.5 uS per uA at every point, while the pair's gm is its current times gm/ID. Its current follows the second-stage driver, whose length and gate voltage it shares, but not exactly: at 0 C it carried 1.1% of the driver's current on the slow process and 1.6% on the fast one, and gm/ID rises by about a third from 85 C to 0 C. A pair drawn at 2 um, or as one 4 um by 12 um device, spread as much or more (the 12 um device cancelled 88% to 208%), so no shape of the pair alone tracks the loads.
 
-The pair is now 0.45 um by 1.5 um, so that the cancellation is at most 75% at the crossing, and the CMFB diode drops its 0.75% trim to 4 um fingers, which recentres the output common mode that the smaller pair had moved by -5 mV. Table 6 gives the figures of `signoff sim signoff/ampwell.toml ota_loop --corner C` (commit 9544aa3, schematic), the crossing run with `--at temp=0 --at vdd=0.85` on ff_hot.
+The pair is now 0.44 um by 1.5 um, so that the cancellation is at most 75% at the crossing, and the CMFB diode drops its 0.75% trim to 4 um fingers, which recentres the output common mode that the smaller pair had moved by -5 mV. A first width of 0.45 um (commit 9544aa3) met 75% at ff, 0 C, 0.85 V (74.1%), but the same crossing with wcs passives, run through the crossings configuration, gave 75.2% for OTA 2, so the pair lost another 0.01 um (commit f93728a). Table 6 gives the figures of `signoff sim signoff/ampwell.toml ota_loop --corner C` (commit f93728a, schematic), the crossings run with `--at temp=0 --at vdd=0.85` or `--at vdd=0.85` on ff_hot and through bench/crossings.toml.
 
-| Figure | tt | ss_cold | ff_hot | ff, 0 C, 0.85 V | ff, 85 C, 0.85 V |
-|---|---|---|---|---|---|
-| OTA 1 cancellation, worst side and phase | 57.2% | 48.4% | 56.1% | 72.5% | 57.6% |
-| OTA 2 cancellation | 55.7% | 45.5% | 49.8% | 74.1% | 52.3% |
-| OTA 1 gain over its swing | 64.7 dB | 62.6 dB | 63.1 dB | 68.0 dB | 56.9 dB |
-| OTA 2 gain over its swing | 65.6 dB | 64.5 dB | 61.0 dB | 71.1 dB | 60.4 dB |
-| OTA 1 phase margin | 68.9 deg | 76.7 deg | 59.3 deg | 64.9 deg | 59.0 deg |
-| OTA 1 output common mode off VCM | +0.8 mV | +1.0 mV | -0.7 mV | +4.2 mV | +0.0 mV |
+| Figure | tt | ss_cold | ff_hot | ff, 0 C, 0.85 V | ff, 0 C, 0.85 V, passives wcs | ff, 85 C, 0.85 V |
+|---|---|---|---|---|---|---|
+| OTA 1 cancellation, worst side and phase | 56.1% | 47.2% | 55.2% | 71.5% | 72.7% | 56.7% |
+| OTA 2 cancellation | 54.7% | 44.4% | 49.1% | 73.2% | 74.2% | 51.6% |
+| OTA 1 gain over its swing | 64.4 dB | 62.5 dB | 62.9 dB | 67.7 dB | 68.3 dB | 56.7 dB |
+| OTA 2 gain over its swing | 65.4 dB | 64.3 dB | 60.9 dB | 70.8 dB | 71.6 dB | 60.3 dB |
+| OTA 1 phase margin | 68.9 deg | 76.8 deg | 59.3 deg | 64.9 deg | 76.9 deg | 59.0 deg |
+| OTA 1 output common mode off VCM | +0.6 mV | +0.8 mV | -1.0 mV | +4.0 mV | +5.2 mV | -0.2 mV |
 
-Over 30 mismatch samples at ff, 0 C, 0.85 V the signed gain at the operating point now runs from 2810 V/V to 4560 V/V for OTA 1 and from 2352 V/V to 5482 V/V for OTA 2 (the same command with `--samples 30`). The offset sigma is 0.46 mV at each corner and the worst output common mode of 30 samples is 21.7 mV, 21.6 mV and 22.6 mV (ota_offset, 30 samples, commit 9544aa3).
+Over 30 mismatch samples at ff, 0 C, 0.85 V the signed gain at the operating point now runs from 2729 V/V to 4334 V/V for OTA 1 and from 2303 V/V to 5172 V/V for OTA 2 (the same command with `--samples 30`, commit f93728a). The offset sigma is 0.46 mV at each corner and the worst output common mode of 30 samples is 21.9 mV, 21.8 mV and 22.8 mV (ota_offset, 30 samples, commit f93728a).
 
-The cost is gain at the hot end, where the pair cancels least. OTA 2 keeps 61.0 dB at ff_hot against its 60 dB row. OTA 1 falls to 56.9 dB at ff, 85 C, 0.85 V against the 60 dB design target, which it had met at 61.1 dB. Table 7 gives the attempts to win it back elsewhere, each run as above on work copies of commit 9544aa3.
+The cost is gain at the hot end, where the pair cancels least. OTA 2 keeps 60.9 dB at ff_hot against its 60 dB row. OTA 1 falls to 56.7 dB at ff, 85 C, 0.85 V against the 60 dB design target, which it had met at 61.1 dB. Table 7 gives the attempts to win it back elsewhere, each run as above on work copies of commit 9544aa3 (pair 0.45 um).
 
 | Attempt | Change | OTA 1 gain at ff, 85 C, 0.85 V | Worst cancellation | Other effect |
 |---|---|---|---|---|
-| 1 | the design: pair 0.45 um, loads 32 um by 4 um | 56.9 dB | 74.1% | |
+| 1 | the design: pair 0.44 um, loads 32 um by 4 um (0.45 um gave 56.9 dB) | 56.7 dB | 74.2% | |
 | 2 | loads and diode at 6 um length (48 um loads), pair 0.5 um | 59.6 dB | 86.5% | over 75%; a pair narrow enough for 75% gives back most of the 2.7 dB |
 | 3 | loads and diode at 8 um length (64 um loads), pair 0.36 um | 57.7 dB | 76.8% | four times the load area for 0.8 dB, and the common-mode pole at ncm falls with the loads' gate area |
 | 4 | driver 24 um by 1.5 um, pair 0.34 um | 57.4 dB | 79.2% | OTA 1 phase margin 56.6 deg at ff_hot |
 | 5 | driver 44 um by 2 um, pair 0.6 um by 2 um | 56.3 dB | 66.8% | OTA 1 phase margin 54.4 deg at ff_hot, under the 55 deg row |
 
-The loss at that crossing is at the ends of the swing, where the second stage sits at the weak-inversion saturation edge (section 9). A first stage whose boost is held back for the cold end cannot make it up at the hot end, so the target stays pending with its best figure, 56.9 dB. The model takes OTA 1's gain over the swing from the same bench at each corner.
+The loss at that crossing is at the ends of the swing, where the second stage sits at the weak-inversion saturation edge (section 9). A first stage whose boost is held back for the cold end cannot make it up at the hot end, so the target stays pending with the design's figure, 56.7 dB. The model takes OTA 1's gain over the swing from the same bench at each corner.
 
 ## 12 Common-Mode Margin at the Second-Stage Drains
 
 Every common-mode loop of the OTA passes through the second-stage drains: the CMFB (output, sense resistors, body-driven pair, loads, first stage, second stage), the outer loop through Cf and the input pair, and the Miller path. The bench's post command (ampwell.cmloop) rebuilds each copy of its run with the OTA's second-stage drains moved to a node of their own, and places Middlebrook's double injection, driven common-mode, between that node and the output. The return ratio then has a gain of about 31 dB and a phase within 1 deg of zero at 1 kHz, a negative loop with no right-half-plane pole, and its margin is read from the unwrapped phase at the first crossover. The post command fails where the loop is not negative or has no crossover.
 
-On the OTA of commit 9544aa3 (schematic) the common-mode margins are 86.7 deg (OTA 1) and 83.5 deg (OTA 2) at tt, 88.5 and 82.3 deg at ss_cold and 87.1 and 86.0 deg at ff_hot, with crossovers from 21 MHz to 57 MHz, against 65 deg to 70 deg read modulo 360 at ncm. A charge of 100 fC kicked onto both outputs of each OTA 1 copy, and 25 fC onto each OTA 2 copy, settles to 1% of its peak in 474 ns and 576 ns at tt, 508 ns and 610 ns at ss_cold and 460 ns and 564 ns at ff_hot, with overshoots of 7.8% to 11.1% (`signoff sim signoff/ampwell.toml ota_loop --corner C`, commit feb4915).
+On the OTA of commit f93728a (schematic) the common-mode margins are 86.7 deg (OTA 1) and 83.4 deg (OTA 2) at tt, 88.5 and 82.3 deg at ss_cold and 87.1 and 86.0 deg at ff_hot, with crossovers from 21 MHz to 57 MHz, against 65 deg to 70 deg read modulo 360 at ncm on the previous OTA. A charge of 100 fC kicked onto both outputs of each OTA 1 copy, and 25 fC onto each OTA 2 copy, settles to 1% of its peak in 474 ns and 576 ns at tt, 508 ns and 610 ns at ss_cold and 458 ns and 564 ns at ff_hot, with overshoots of 7.8% to 11.2% (`signoff sim signoff/ampwell.toml ota_loop --corner C`, commit f93728a). At the passive crossings the margins stay between 82.1 deg and 88.4 deg and the kick settles within 656 ns (bench/crossings.toml, same commit).
 
