@@ -41,6 +41,7 @@ while $n < $&steps
   * 2 ns largest step: the search reads only the sign of each decision, as
   * in the offset bench; the resolve and current runs below keep 0.2 ns.
   tran 2n 1757n
+  rusage totiter
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9
@@ -82,6 +83,7 @@ alterparam s4 = $&down
 alterparam s5 = $&down
 reset
 tran 0.2n 2148n
+rusage totiter
 let vmid = v(vdd)[0]/2
 let dq = v(outp) - v(outn)
 let worst = 0
