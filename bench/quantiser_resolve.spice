@@ -10,33 +10,95 @@ let tper  = 390.625e-9
 let thalf = tper/2
 let big   = 0.05
 let range = 0.1
-let steps = 13
 let neg   = -big
 set big = "$&big"
 set neg = "$&neg"
+
+* The search works in cells of 24.4 uV, those of 13 halvings of +/-0.1 V.
+let cells = 4096
+let first = 8
 
 * ------------------------------------------------------------------------------
 * Trip point search
 * ------------------------------------------------------------------------------
 
 * Decisions 1 to 4 take +big, test a, -big and test b, so test a follows a
-* positive decision and test b a negative one. Each test halves its own
-* interval, and the trip point is their mean.
-let lo = -range
-let hi = range
+* positive decision and test b a negative one. Each test starts at zero.
+* While its decisions all fall on one side, it steps away from zero to 8
+* cells and then to twice its distance, and after that it halves its own
+* interval. Every test point lies on the grid of 13 halvings of the whole
+* range, so the search ends in the same cell, in six transients for trip
+* points within 0.39 mV. The trip point is the mean of the two.
+let lo = -cells
+let hi = cells
 set lo_a = "$&lo"
 set hi_a = "$&hi"
 set lo_b = "$&lo"
 set hi_b = "$&hi"
-let n = 0
-set n = "$&n"
-while $n < $&steps
-  let mid_a = ($lo_a + $hi_a)/2
-  let mid_b = ($lo_b + $hi_b)/2
+let open  = 1
+let count = 0
+while open > 0
+  * Comparisons in let take gt and or, because > there redirects to a file.
+  * A test that has found its cell runs again at the cell's lower bound, a
+  * point on the grid, so test b keeps a test a before it.
+  let lo = $lo_a
+  let hi = $hi_a
+  let open_a = hi - lo gt 1
+  let mid_a = (lo + hi)/2
+  if lo >= 0 & hi = cells
+    let out = 2*lo
+    if out < first
+      let out = first
+    end
+    if out < mid_a
+      let mid_a = out
+    end
+  end
+  if lo = -cells & hi <= 0
+    let out = 2*hi
+    if out > -first
+      let out = -first
+    end
+    if out > mid_a
+      let mid_a = out
+    end
+  end
+  if open_a = 0
+    let mid_a = lo
+  end
+
+  let lo = $lo_b
+  let hi = $hi_b
+  let open_b = hi - lo gt 1
+  let mid_b = (lo + hi)/2
+  if lo >= 0 & hi = cells
+    let out = 2*lo
+    if out < first
+      let out = first
+    end
+    if out < mid_b
+      let mid_b = out
+    end
+  end
+  if lo = -cells & hi <= 0
+    let out = 2*hi
+    if out > -first
+      let out = -first
+    end
+    if out > mid_b
+      let mid_b = out
+    end
+  end
+  if open_b = 0
+    let mid_b = lo
+  end
+
+  let test_a = mid_a*range/cells
+  let test_b = mid_b*range/cells
   alterparam s1 = $big
-  alterparam s2 = $&mid_a
+  alterparam s2 = $&test_a
   alterparam s3 = $neg
-  alterparam s4 = $&mid_b
+  alterparam s4 = $&test_b
   reset
   * 2 ns largest step: the search reads only the sign of each decision, as
   * in the offset bench; the resolve and current runs below keep 0.2 ns.
@@ -45,22 +107,27 @@ while $n < $&steps
   let dq = v(outp) - v(outn)
   meas tran ya find dq at=976e-9
   meas tran yb find dq at=1757e-9
-  if ya > 0
-    set hi_a = "$&mid_a"
-  else
-    set lo_a = "$&mid_a"
+  if open_a > 0
+    if ya > 0
+      set hi_a = "$&mid_a"
+    else
+      set lo_a = "$&mid_a"
+    end
   end
-  if yb > 0
-    set hi_b = "$&mid_b"
-  else
-    set lo_b = "$&mid_b"
+  if open_b > 0
+    if yb > 0
+      set hi_b = "$&mid_b"
+    else
+      set lo_b = "$&mid_b"
+    end
   end
-  let n = $n + 1
-  set n = "$&n"
   destroy all
+  let count = count + 1
+  let open = ($hi_a - $lo_a gt 1) or ($hi_b - $lo_b gt 1)
 end
-let trip_a = ($lo_a + $hi_a)/2
-let trip_b = ($lo_b + $hi_b)/2
+echo "trip search took $&count transients"
+let trip_a = range*($lo_a + $hi_a)/(2*cells)
+let trip_b = range*($lo_b + $hi_b)/(2*cells)
 let trip = (trip_a + trip_b)/2
 let trip_mv = 1000*trip
 let hysteresis_mv = 1000*abs(trip_a - trip_b)
