@@ -362,3 +362,113 @@ once, and took 553.6 s and 371.5 s of user CPU (33% less) for the same
 iteration counts and offsets. Over the three corners the bench took
 1437.7 s before and 990.1 s after in the signoff runs, about 7.5
 CPU-minutes less. No `.ci/run` was made with the new search.
+
+## 12. A shorter trip-point search in the resolve bench
+
+Cause. The quantiser bench of both configurations (the resolve run alone in
+the quantiser's, with the sign, well current and forward-bias runs after it
+in the modulator's) first finds the two trip points by 13 halvings of
++/-0.1 V, 13 transients of four and a half clocks at a 2 ns largest step,
+and then measures the resolve time in one 0.2 ns run about their mean. At
+tt and cmpos = 0 the 13 transients took 54740 Newton iterations and the
+resolve run 25236. The trip points lie within 0.8 mV of zero at every
+corner, so most of the 13 tests land far from them.
+
+Fix. The search of section 11 now runs here as well. Each test still
+follows +0.05 V (test a) or -0.05 V (test b) in the same transient, and
+only the order of the test points changed. Both tests start at zero, step
+away from it to 8 cells (0.195 mV) and then to twice their distance until
+the decision changes, and then halve the interval that is left. A cell is
+24.4 uV, one of 13 halvings of +/-0.1 V, so every test point lies on the
+grid of the 13 halvings and the search ends in the same cell. A test that
+has found its cell runs again at the cell's lower bound while the other one
+goes on, so test b keeps a test a before it. A trip point in an end cell or
+beyond the range ends in the same end cell as before, and the resolve run
+about it fails as before. The largest time step, the integration method and
+the tolerances are unchanged. The bench prints the number of search
+transients and the Newton iterations after each transient.
+
+Table 13 gives the transients of one run for each range of its larger trip
+point.
+
+| Larger trip point, magnitude | Transients |
+|---|---:|
+| up to 0.195 mV | 5 |
+| up to 0.39 mV | 6 |
+| up to 0.78 mV | 8 |
+| up to 1.56 mV | 10 |
+| up to 3.1 mV | 12 |
+| up to 6.25 mV | 14 |
+| up to 50 mV | 16 to 20 |
+| above 50 mV, or outside +/-0.1 V | 21 |
+
+Trip points beyond 3.1 mV cost more than before. The order of the tests
+was checked on the control script alone, with each transient replaced by a
+decision against a set trip point, for both searches at 84 pairs of trip
+points from inside one cell of zero to beyond the range. Every test point
+of the new search lay on the grid, and 83 pairs ended in the same cells.
+The other pair had a trip point exactly on a grid point (-2870 cells),
+which the 13-halving search tested slightly off the grid, because it kept
+its bounds as six-digit strings of volts. A circuit's trip point is not
+expected that close to a test point.
+
+Both searches were run at each corner, one configuration and corner at a
+time with two simulations at once: `signoff sim signoff/quantiser.toml
+quantiser --corner C --out build/mine/before_quantiser_C -j 2` and
+`signoff sim signoff/ampwell.toml quantiser --corner C --out
+build/mine/before_ampwell_C -j 2` at commit e5b4d0f (the 13-halving search
+with `rusage totiter` after each transient), and the same with
+`build/mine/after_...` at commit 27243c0. The quantiser is extracted and
+qlatch is from its schematic. No run stopped with "Timestep too small", so
+the change was kept at its first attempt. Table 14 gives the figures, which
+both searches printed alike.
+
+| Corner | resolve_ns at cmpos 0, 0.5 and 1 | resolve_ns at cmpos 0 and 85 C | trip_mv at cmpos 0, 0.5 and 1 | sign_errors | Worst well_na | forward_mv at cmpos 0 |
+|---|---|---:|---|---:|---:|---:|
+| tt | 51.226, 48.294, 47.296 | 61.501 | 0.10986, 0.12207, 0.13428 | 0 | 0.333105 | 329.648 |
+| ss_cold | 46.113, 43.608, 42.98 | 55.764 | -0.18311, -0.20752, -0.21973 | 0 | 0.536683 | 371.873 |
+| ff_hot | 82.754, 72.246, 68.472 | 82.754 | 0.48828, 0.58594, 0.67139 | 0 | 0.151948 | 266.522 |
+
+Every resolve time, sign error count, well current, supply current and
+forward bias is the same to the last printed digit, and so are the resolve
+run's t0 and t1 to seven digits. Every trip point fell in the same cell. The
+trip points and hysteresis differ only in the sixth digit of the log
+(0.109864 against 0.109863 mV for the exact 0.10986328 mV), because the
+13-halving search carried the rounding of its bounds into the cell centre.
+At ff_hot and cmpos = 0 that digit moved the resolve run's negative input
+by 1 nV, and the run took 26018 Newton iterations instead of 26019 for the
+same resolve time. At ss_cold and cmpos = 0 it moved the time of the first
+output peak in its seventh digit. The ya and yb ranges that signoff lists
+are those of other test points, and judge nothing.
+
+Table 15 gives the cost of each run of `signoff sim`, with the user CPU of
+the command and its simulations and the search transients of each run in
+the order cmpos = 0, 0.5, 1 and 85 C. The modulator's configuration runs the
+quantiser bench four times at each corner, the fourth at 85 C for the well
+current row (the same circuit as cmpos = 0 at ff_hot). Its sign, well
+current and forward-bias runs, which the change does not touch, took
+171854, 171539 and 178762 Newton iterations at tt, ss_cold and ff_hot,
+counted in hand reruns of the decks that signoff wrote with the search and
+resolve run cut out, which printed the same figures.
+
+| Configuration | Corner | Transients after | Newton iterations before and after | User CPU before and after |
+|---|---|---|---|---|
+| quantiser | tt | 6, 6, 6 | 227154 and 143704 (37% fewer) | 108.5 and 66.6 s (39% less) |
+| quantiser | ss_cold | 6, 6, 6 | 227467 and 146944 (35% fewer) | 116.6 and 86.5 s (26% less) |
+| quantiser | ff_hot | 8, 8, 10 | 227649 and 175028 (23% fewer) | 99.1 and 78.8 s (20% less) |
+| ampwell | tt | 6, 6, 6, 6 | 474918 and 363155 (24% fewer) | 237.8 and 166.7 s (30% less) |
+| ampwell | ss_cold | 6, 6, 6, 5 | 468212 and 360937 (23% fewer) | 239.1 and 167.9 s (30% less) |
+| ampwell | ff_hot | 8, 8, 10, 8 | 482297 and 410312 (15% fewer) | 245.7 and 201.9 s (18% less) |
+
+Over both configurations and the three corners the bench took 2107697
+Newton iterations before and 1600080 after (24% fewer), and 1046.7 s of
+user CPU before and 768.4 s after (27% less, about 4.6 CPU-minutes of each
+CI run). The saving is under 20% of the bench's time at ff_hot in the
+modulator's configuration, where the larger trip point of each run lies
+at 0.57 to 0.79 mV and takes 8 to 10 transients. The eight ff_hot decks of
+that configuration, rerun by hand with ngspice, one deck of each search at
+once, took 229.1 s before and 192.3 s after (16% less) for the same
+iteration counts and figures. A first step of 16 cells instead of 8 would
+take 78 instead of 81 transients over the modulator configuration's twelve
+runs, counted by the search's rules from their trip points, and was not
+adopted. No `.ci/run` was made with the new search.
