@@ -282,10 +282,10 @@ lose margin or leave behaviour undefined.
        same 288 clocks to the same Newton iteration, about a sixth of CI's
        CPU time.
      - M
-     - Where the sign-off run holds the dc_pos run at the same corner, with
-       the same subcircuits, header and input, the agreement reads its
-       bitstream; otherwise it simulates its own. A fault on the model still
-       reruns no transistor run.
+     - Where the sign-off run held the dc_pos run at the same corner, with
+       the same subcircuits, header and input, the agreement read its
+       bitstream; otherwise it simulated its own. A fault on the model still
+       reruns no transistor run. This fix was withdrawn by D4.
      - ``agreement`` prints which run it read; unit tests hold the deck
        comparison. In ``.ci/run`` of commit f9393d8 all three agreement runs
        read their dc_pos runs and gave density_delta 0.000000, 0.000061 and
@@ -325,6 +325,32 @@ lose margin or leave behaviour undefined.
      - ``ota_loop`` at every corner: 83 deg to 89 deg, rows ``ota1_cm_pm``
        and ``ota2_cm_pm``; kick settling to 1% in 460 ns to 610 ns with
        8% to 11% overshoot (OTA failure note, section 12).
+   * - D3
+     - The agreement figure, ones density at +0.5 of full scale, is set by
+       charge balance: ten times the OTA noise, 40 dB less gain, or a sixth
+       of the bandwidth with a quarter of the slew rate each moved the model
+       by less than 0.01, so the row did not check what sets the peak SNDR.
+     - M
+     - The agreement bench also steps the model one clock at a time from
+       the transistor run's own integrator states, decision and input, and
+       prints the rms and mean residual of x1 and x2. Each row's limit is
+       the residual that the smallest OTA gain, settling or slew error
+       costing 1 dB of the model's peak SNDR makes in its own integrator
+       (``make residual-limit``). The model's settling time and decision
+       window come from a clkgen run at the same corner, and its peak SNDR
+       is the highest mean of eight seeds.
+     - Rows ``agreement_residual_x1`` (0.42 mV) and
+       ``agreement_residual_x2`` (4.95 mV) at every corner. ``make
+       fault-residual`` applies the planted Miller fault to a copy: x1
+       42.1 mV and x2 82.6 mV at tt (model failure note).
+   * - D4
+     - The agreement bench read the dc_pos bench's run of the same
+       sign-off run (C5). Benches share no results.
+     - M
+     - The agreement simulates its own 288-clock run through the segment
+       chain, saving both integrators' outputs, and C5 is withdrawn.
+     - ``agreement`` at every corner in ``.ci/run``; about 10 CPU-minutes a
+       corner (failure note on CI time, section 13).
    * - D5
      - The test-mode rows were met by ``make testmode-full`` on the decks of
        commit b247a9d, 25 commits before the OTA resize, and the present
