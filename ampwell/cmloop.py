@@ -5,18 +5,17 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from model import characterise
+
 from . import waveform
 
 COPIES = ("11", "12", "21", "22")
-DECK = "cmloop.sp"
-LOG = "cmloop.log"
+DECK_NAME = "cmloop"
 TABLE = "cmstep.txt"
 
 # Charge kicked onto both outputs of each copy: 100 fC on OTA 1, whose
@@ -29,8 +28,6 @@ STEP_STOP = 1.5e-6
 SETTLE_BAND = 0.01
 
 INSTANCE = re.compile(r"^(XO(\d\d))\s+((?:\S+\s+){7}\S+)\s+ota\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-BAD = re.compile(r"^\s*error|timestep too small|singular matrix|=\s*-?nan\b", re.IGNORECASE)
 
 
 class LoopError(RuntimeError):
@@ -180,40 +177,13 @@ def environment_folder(given):
 
 
 def simulate(folder):
+    """Run the probed circuit in the run folder; its echoed figures."""
     deck = (folder / "run.sp").read_text(errors="replace")
     netlist = (folder / "cells.spice").read_text(errors="replace")
     text = "\n".join([f"{deck.splitlines()[0]}: common-mode loops broken at the second-stage drains"]
                      + probed_circuit(deck, netlist)[1:] + control(not sampled(deck))) + "\n"
-    (folder / DECK).write_text(text)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise LoopError(f"no ngspice start-up file at {kit}")
-    shutil.copyfile(kit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    with open(folder / LOG, "w") as log:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / LOG).read_text(errors="replace")
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited {result.returncode} on {DECK}; see {LOG}")
-    for line in output.splitlines():
-        if BAD.search(line):
-            raise LoopError(f"{DECK}: {line.strip()}")
-    return output
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise LoopError(f"unreadable figure: {line.strip()}")
-    return values
+    characterise.prepare(folder)
+    return characterise.ngspice(folder, DECK_NAME, text, {})
 
 
 # -----------------------------------------------------------------------------
@@ -274,7 +244,7 @@ def report(folder):
     A mismatch sample runs the margins alone: the kick is a view of the
     corner, and no row holds it."""
     kick = not sampled((folder / "run.sp").read_text(errors="replace"))
-    values = figures(simulate(folder))
+    values = simulate(folder)
     if kick:
         table = waveform.read_table(folder / TABLE)
         time = waveform.column(table, "time")
@@ -307,7 +277,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         lines = report(environment_folder(arguments.folder))
-    except (LoopError, waveform.WaveformError, OSError) as error:
+    except (LoopError, characterise.CharacterisationError, waveform.WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
