@@ -17,7 +17,10 @@ start-up and agreement runs, where TEST is low, as the sg13g2_stdcell
 flip-flops that its bit path maps to, and in the test-mode runs as its RTL
 inside ngspice through `d_cosim`. A Python model of the loop (`model/`)
 takes its parameters from block simulations at each corner and gives the
-peak SNDR.
+peak SNDR. That figure is an upper estimate, because the model leaves out
+switch distortion, the summing nodes' current noise, the quantiser's
+kickback onto x2 and the references' settling; the agreement bench holds
+the model's integrator steps to a transistor run clock by clock.
 
 ## 1 Block Diagram
 
@@ -222,12 +225,12 @@ signoff/ampwell.toml BENCH --corner C`. Table 3 lists them.
 | quantiser | quantiser and qlatch, wells through 5 kohm | resolve_ns, sign_errors, well_na, forward_mv |
 | qoffset | quantiser and qlatch, 30 mismatch samples | offset_mv |
 | ota_offset | OTA 1 in its integrator feedback, 30 mismatch samples | offset_mv |
-| ota_loop | both OTAs under their integrator loads, both phases | pm1_deg, pm2_deg, cm1_pm_deg, cm2_pm_deg, tail_vsd_mv, pair_vsd_mv |
+| ota_loop | both OTAs under their integrator loads, both phases; the post command splits each OTA at its second-stage drains for the common-mode loops and kicks charge onto both outputs | pm1_deg, pm2_deg, cancel1_pct, cancel2_pct, gain1_vv, gain2_vv, cm1_pm_deg, cm2_pm_deg, cmstep1_settle_ns, cmstep2_settle_ns, tail_vsd_mv, pair_vsd_mv |
 | clkgen | clock generator with its loads | gaps, delayed falls, phase high time, dac_hold_ns, test_errors |
 | switches | bootstrapped and reference switches | boot_ron_kohm, dac_ron_kohm |
 | lshift | level shifter at both supply crossings | errors, delay_ns |
-| model (command) | quantiser (extracted), qlatch, both OTAs with bias and their switches, then the Python model | peak_sndr_db, peak_dbfs, the fitted parameters |
-| agreement (command) | its own characterisation; one whole-modulator run at +0.5 of full scale, which is the dc_pos run of the same sign-off run at that corner where that run holds the same deck and netlist, and otherwise its own; the model at the same input | density_delta, restarts |
+| model (command) | quantiser (extracted), qlatch, both OTAs with bias and their switches, clkgen, then the Python model with eight seeds at each amplitude | peak_sndr_db, peak_sndr_spread_db, peak_dbfs, the fitted parameters |
+| agreement (command) | its own characterisation, clkgen included; its own whole-modulator run at +0.5 of full scale, 288 clocks, through the segment chain; the model at the same input, and clock by clock from the run's integrator states | density_delta, restarts, residual_x1_rms_mv, residual_x2_rms_mv and their means, residual_clocks |
 | logic (command) | testctl in Icarus against the model's bitstreams, its reset test, Verilator lint and build | failures, reset_unknown |
 | flow (command) | testctl through the OpenROAD flow with sg13g2_stdcell | route_violations, setup and hold slack at the slow and fast corners |
 | dout | the DC deck at chgtol 1e-16 (`make dout`, outside CI) | latch_mismatches, bit_mismatches, dout_mismatches, dout_ones_error |
@@ -293,10 +296,12 @@ with the test-mode deck in Icarus stopping at 58.2 us: within the 200
 CPU-minutes in which CI fits a two-core machine, and over the 30 minutes
 that the specification aims at, which the pending list keeps. The same
 checks took 194 CPU-minutes at commit 0bcd0c1; this machine's CPU time per
-Newton iteration varies from run to run (failure note on CI time). Every deck runs on one ngspice thread, the agreement bench reads the
-dc_pos run of the same sign-off run, and the modulator's configuration runs
-at most three simulations at once; with eight at once (commit f9393d8) CI
-took 240 CPU-minutes (failure note on CI time).
+Newton iteration varies from run to run (failure note on CI time). Every deck runs on one ngspice thread, the agreement bench runs its own
+transistor run at each corner (about 10 CPU-minutes each), the offset and
+trip-point searches step out from zero before they halve, and the
+modulator's configuration runs at most three simulations at once; with
+eight at once (commit f9393d8) CI took 240 CPU-minutes (failure note on CI
+time).
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
 deck, which every deck misses. The clock generator costs about a third of
