@@ -367,13 +367,13 @@ other block. Table 5 names the runs.
        against 0 counted; 0 and 1 segments ran again.
    * - T3
      - ``make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"`` on the
-       decks of commit feb4915, with the gain boost held to 75%
+       decks of commit f93728a, with the gain boost held to 75%
        cancellation: the same chain at the three corners at once, one run
        folder each. Every corner reached TDONE on edge 1058 with code 0
-       against 0 counted; 0, 0 and 2 segments ran again, and the rows at
+       against 0 counted; 1, 0 and 2 segments ran again, and the rows at
        tt were held from the joined segments by ``python3 -m
-       ampwell.topcheck``. Each run took 47 to 51 minutes on one core,
-       1620 to 1763 Newton iterations a clock.
+       ampwell.topcheck``. Each run took 48 to 52 minutes on one core,
+       1637 to 1768 Newton iterations a clock.
    * - O1
      - ``make dout`` at commit 9ea19c0: the DC deck at chgtol 1e-16, once at
        each corner at the input of one DC bench.
@@ -387,10 +387,9 @@ other block. Table 5 names the runs.
        configuration adds.
    * - A1
      - ``signoff sim`` of ota_loop, and of ota_offset with 30 mismatch
-       samples, on the OTA of commit 9544aa3 (gain boost 0.45 µm wide);
-       the common-mode margins from ota_loop's post command at commit
-       feb4915, which breaks every common-mode loop at the second-stage
-       drains.
+       samples, on the OTA of commit f93728a (gain boost 0.44 µm wide),
+       with the common-mode margins from ota_loop's post command, which
+       breaks every common-mode loop at the second-stage drains.
    * - S1
      - ``signoff sim signoff/ampwell.toml switches`` at every corner at
        commit bf7fecf with the switches bench's .ic start of commit 5269d60
@@ -559,38 +558,38 @@ sets at one corner is given with that corner.
      - A1
    * - OTA 1 output common mode off VCM, worst of 30 samples
      - at most 30 mV
-     - 21.7 mV
-     - 21.6 mV
-     - 22.6 mV
+     - 21.9 mV
+     - 21.8 mV
+     - 22.8 mV
      - schematic
      - A1
    * - OTA 1 and OTA 2 differential phase margin
      - at least 55°
      - 68.9° and 83.6°
-     - 76.7° and 85.9°
+     - 76.8° and 85.9°
      - 59.3° and 81.1°
      - schematic
      - A1
    * - OTA 1 and OTA 2 common-mode phase margin
      - at least 45°
-     - 86.7° and 83.5°
+     - 86.7° and 83.4°
      - 88.5° and 82.3°
      - 87.1° and 86.0°
      - schematic
      - A1
    * - OTA 2 DC gain, lowest over its swing
      - at least 60 dB
-     - 65.6 dB
-     - 64.5 dB
-     - 61.0 dB
+     - 65.4 dB
+     - 64.3 dB
+     - 60.9 dB
      - schematic
      - A1
    * - OTA 1 and OTA 2 gain-boost cancellation (project row; also at ff,
-       0 °C, 0.85 V: 72.5% and 74.1%)
+       0 °C, 0.85 V: 71.5% and 73.2%)
      - at most 75%
-     - 57.2% and 55.7%
-     - 48.4% and 45.5%
-     - 56.1% and 49.8%
+     - 56.1% and 54.7%
+     - 47.2% and 44.4%
+     - 55.2% and 49.1%
      - schematic
      - A1
    * - OTA 1 and OTA 2 DC gain with its sign, worst of 30 samples at ff,
@@ -598,13 +597,13 @@ sets at one corner is given with that corner.
      - at least 1000 V/V
      -
      -
-     - 2810 and 2352 V/V
+     - 2729 and 2303 V/V
      - schematic
      - A1
    * - Input-pair tail and pair VSD, worse OTA
      - at least 150 mV
      - 414 and 217 mV
-     - 313 and 214 mV
+     - 313 and 213 mV
      - 580 and 218 mV
      - schematic
      - A1

@@ -300,10 +300,10 @@ lose margin or leave behaviour undefined.
        stage that latches when the loop's gain collapses can hang the
        integrator.
      - S
-     - The pair is 0.45 um wide, so it cancels at most 74% at that
-       crossing and 45% to 57% at the corners. ota_loop prints each OTA's
+     - The pair is 0.44 um wide, so it cancels at most 74.2% at that
+       crossing, also with wcs passives, and 44% to 56% at the corners. ota_loop prints each OTA's
        cancellation and its DC gain with its sign. OTA 1 gives up 3 to
-       4 dB of gain when hot, and at ff, 85 C, 0.85 V it is 56.9 dB
+       4 dB of gain when hot, and at ff, 85 C, 0.85 V it is 56.7 dB
        against the 60 dB target, which stays pending after four attempts
        (OTA failure note, section 11).
      - Rows ``ota1_cancellation`` and ``ota2_cancellation`` at every
@@ -359,6 +359,6 @@ lose margin or leave behaviour undefined.
      - ``make testmode-full`` was run at tt, ss_cold and ff_hot on the
        netlist with the gain boost of D1.
      - ``make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"`` on the
-       decks of commit feb4915: TDONE on edge 1058 and code 0 against 0
-       counted at every corner, with 0, 0 and 2 segments run again
+       decks of commit f93728a: TDONE on edge 1058 and code 0 against 0
+       counted at every corner, with 1, 0 and 2 segments run again
        (datasheet, run T3).

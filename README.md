@@ -53,9 +53,8 @@ other block from its schematic; the DC and start-up figures were read from
 the joined segments by `python3 -m ampwell.post` of that commit, because
 signoff gives none for a run that stopped and went on. The ones density is
 that of the bit that the capture flip-flop samples (see below). Figures marked (a)
-come from `signoff sim` of ota_loop and ota_offset (30 samples) on the OTA
-of commit 9544aa3, the common-mode margins from ota_loop's post command at
-commit feb4915, schematic. The quantiser's own figures come from `make test` on
+come from `signoff sim` of ota_loop, with its post command, and ota_offset
+(30 samples) on the OTA of commit f93728a, schematic. The quantiser's own figures come from `make test` on
 commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
@@ -65,7 +64,7 @@ fresh clone with an empty HOME (signoff's report of `signoff run
 signoff/ampwell.toml`): the model's figures come from block simulations of
 the extracted quantiser and the schematic OTAs, and the agreement's
 transistor run, the dc_pos run at the same corner, simulates the extracted
-quantiser and every other block from its schematic. (t) is `make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"` on the decks of commit feb4915,
+quantiser and every other block from its schematic. (t) is `make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"` on the decks of commit f93728a,
 the test-mode deck to TDONE with testctl through Verilator, read from the
 joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
@@ -75,7 +74,7 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Ones density error at zero input | at most 0.02 | 0.000000 (d, 1 restart) | 0.000000 (d, 4 restarts) | 0.000000 (d) | `make dc_zero` |
 | Ones density error at +0.5 of full scale | at most 0.02 | 0.000000 (d, 3 restarts) | 0.00012 (d, 2 restarts) | 0.00024 (d) | `make dc_pos` |
 | Power from every supply, reference and bias source | at most 250 uW | 121.3 uW (d) | 110.1 uW (d) | 144.3 uW (d) | `make dc_zero` |
-| Test-mode code against the bits it counted | 0 LSB | 0 (t, no restart); CI's Icarus deck stops (pending) | 0 (t, no restart) | 0 (t, 2 restarts) | `make testmode-full` |
+| Test-mode code against the bits it counted | 0 LSB | 0 (t, 1 restart); CI's Icarus deck stops (pending) | 0 (t, no restart) | 0 (t, 2 restarts) | `make testmode-full` |
 | TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | 0, edge 1058 (t) | 0, edge 1058 (t) | `make testmode-full` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | 0 (t) | 0 (t) | `make testmode-full` |
 | Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 81.76 dB at -4.0 dBFS (c) | 81.59 dB at -6.0 dBFS (c) | 81.46 dB at -3.5 dBFS (c) | `make model` |
@@ -91,14 +90,14 @@ joined segments. A single bench reruns with `make BENCH CORNER=...`.
 | Forward bias to an input well, 0.2 V common mode, extracted | at most 350 mV at ff_hot | | | 266.5 mV | `make quantiser CORNER=ff_hot` |
 | Well current per input at 85 C, 0.2 V common mode, extracted | at most 200 nA (stretch) | | 0.54 nA, worst of all three corners | | `make quantiser` |
 | OTA 1 offset sigma, 30 samples | at most 1.5 mV | 0.46 mV (a) | 0.46 mV (a) | 0.46 mV (a) | `make ota_offset` |
-| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 21.7 mV (a) | 21.6 mV (a) | 22.6 mV (a) | `make ota_offset` |
-| OTA 2 DC gain, lowest over its swing | at least 60 dB | 65.6 dB (a) | 64.5 dB (a) | 61.0 dB (a) | `make ota_loop` |
-| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 68.9 and 83.6 deg (a) | 76.7 and 85.9 deg (a) | 59.3 and 81.1 deg (a) | `make ota_loop` |
-| OTA 1 and OTA 2 common-mode phase margin, broken at the second-stage drains | at least 45 deg | 86.7 and 83.5 deg (a) | 88.5 and 82.3 deg (a) | 87.1 and 86.0 deg (a) | `make ota_loop` |
-| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 414 and 217 mV (a) | 313 and 214 mV (a) | 580 and 218 mV (a) | `make ota_loop` |
-| OTA 1 and OTA 2 gain-boost cancellation | at most 75% (project) | 57.2% and 55.7% (a) | 48.4% and 45.5% (a) | 56.1% and 49.8% (a); 72.5% and 74.1% at 0 C, 0.85 V | `make ota_loop` |
-| OTA 1 and OTA 2 DC gain with its sign, worst of 30 samples at ff, 0 C, 0.85 V | at least 1000 V/V (project) | | | 2810 and 2352 V/V (a) | `make ota_loop CORNER=ff_hot` |
-| Common-mode kick settling to 1%, OTA 1 and OTA 2 | none (a view of the margin) | 474 and 576 ns (a) | 508 and 610 ns (a) | 460 and 564 ns (a) | `make ota_loop` |
+| OTA 1 output common mode off VCM, worst of 30 samples | at most 30 mV | 21.9 mV (a) | 21.8 mV (a) | 22.8 mV (a) | `make ota_offset` |
+| OTA 2 DC gain, lowest over its swing | at least 60 dB | 65.4 dB (a) | 64.3 dB (a) | 60.9 dB (a) | `make ota_loop` |
+| OTA 1 and OTA 2 differential phase margin | at least 55 deg | 68.9 and 83.6 deg (a) | 76.8 and 85.9 deg (a) | 59.3 and 81.1 deg (a) | `make ota_loop` |
+| OTA 1 and OTA 2 common-mode phase margin, broken at the second-stage drains | at least 45 deg | 86.7 and 83.4 deg (a) | 88.5 and 82.3 deg (a) | 87.1 and 86.0 deg (a) | `make ota_loop` |
+| Input-pair tail and pair VSD, worse OTA | at least 150 mV | 414 and 217 mV (a) | 313 and 213 mV (a) | 580 and 218 mV (a) | `make ota_loop` |
+| OTA 1 and OTA 2 gain-boost cancellation | at most 75% (project) | 56.1% and 54.7% (a) | 47.2% and 44.4% (a) | 55.2% and 49.1% (a); 71.5% and 73.2% at 0 C, 0.85 V | `make ota_loop` |
+| OTA 1 and OTA 2 DC gain with its sign, worst of 30 samples at ff, 0 C, 0.85 V | at least 1000 V/V (project) | | | 2729 and 2303 V/V (a) | `make ota_loop CORNER=ff_hot` |
+| Common-mode kick settling to 1%, OTA 1 and OTA 2 | none (a view of the margin) | 474 and 576 ns (a) | 508 and 610 ns (a) | 458 and 564 ns (a) | `make ota_loop` |
 | Bootstrapped switch on-resistance | at most 2 kohm | 0.19 kohm | 0.30 kohm | 0.16 kohm | `make switches` |
 | Worst gate-oxide voltage of the bootstrapped switch | at most 1.2 V | 0.95 V | 0.88 V | 1.01 V | `make switches` |
 | Reference switch on-resistance | at most 3 kohm | 1.10 kohm (earlier run) | 2.10 kohm (earlier run) | 0.66 kohm | `make switches` |
