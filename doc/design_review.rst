@@ -323,7 +323,7 @@ lose margin or leave behaviour undefined.
        fails where the loop is not negative at low frequency. A charge
        kicked onto both outputs gives the settling as a second view.
      - ``ota_loop`` at every corner: 83 deg to 89 deg, rows ``ota1_cm_pm``
-       and ``ota2_cm_pm``; kick settling to 1% in 460 ns to 610 ns with
+       and ``ota2_cm_pm``; kick settling to 1% in 458 ns to 610 ns with
        8% to 11% overshoot (OTA failure note, section 12).
    * - D3
      - The agreement figure, ones density at +0.5 of full scale, is set by
