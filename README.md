@@ -133,11 +133,12 @@ each vector port. That deck reached TDONE and the last bit in run (t), at
 holds beside the other runs, so CI runs `bench/testmode_icarus.sp`, with
 testctl in Icarus, which cannot start twice in one ngspice process and
 stops, and `make testmode-full` runs the chain and holds the three
-test-mode rows with `ampwell.topcheck`. The rows are set at tt.
-`make testmode-full TESTMODE_CORNERS="ss_cold ff_hot"` on the decks of
-commit 6e12d86 ran the same chain at the other two corners, where it prints
-the figures: both reached TDONE on edge 1058 with code 0 against 0 counted,
-after 0 and 1 segments ran again (about 60 CPU-minutes each).
+test-mode rows with `ampwell.topcheck`. The rows are set at tt; at the
+other corners the target prints the figures. In run (t) every corner
+reached TDONE on edge 1058 with code 0 against 0 counted, after 1, 0 and 2
+segments ran again, in 48 to 52 minutes on one core each (1637 to 1768
+Newton iterations per clock). `make testcount` gives the count's own
+uncertainty on the ideal loop, which the datasheet states.
 
 `make dout` runs the DC deck at chgtol 1e-16, at which the flip-flops'
 sub-femtocoulomb nodes come under the truncation-error control, once at
