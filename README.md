@@ -128,7 +128,7 @@ unit tests hold the wrapper, cut in the count and in the shift, to an
 uninterrupted run of testctl clock by clock, and check the bit order of
 each vector port. That deck reached TDONE and the last bit in run (t); the
 Verilator bridges cost 1638 iterations per clock on the 20-clock speed deck
-against 1654 for Icarus's (failure note on the test-mode chain through Verilator). That is more than CI's time
+against 1654 for Icarus's (failure note on the test-mode logic through Verilator across segments). That is more than CI's time
 holds beside the other runs, so CI runs `bench/testmode_icarus.sp`, with
 testctl in Icarus, which cannot start twice in one ngspice process and
 stops, and `make testmode-full` runs the chain and holds the three
