@@ -213,5 +213,9 @@ Table 6 gives.
 | agreement_residual_x2 | 82.6 mV | at most 4.95 mV |
 | model_agreement | 0.0127 | at most 0.01 |
 
+On the final OTA, with its gain boost at 0.44 um, `make fault-residual` at
+commit f7e7445 gave 41.97 mV for x1 and 78.12 mV for x2, so both residual
+rows still fail under the fault.
+
 The fault is not a second [[fault]] entry of the configuration, because
 each would run the agreement bench's 288-clock transistor run again.
