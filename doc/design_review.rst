@@ -342,7 +342,7 @@ lose margin or leave behaviour undefined.
      - Rows ``agreement_residual_x1`` (0.42 mV) and
        ``agreement_residual_x2`` (4.95 mV) at every corner. ``make
        fault-residual`` applies the planted Miller fault to a copy: x1
-       42.1 mV and x2 82.6 mV at tt (model failure note).
+       42.0 mV and x2 78.1 mV at tt, commit f7e7445 (model failure note).
    * - D4
      - The agreement bench read the dc_pos bench's run of the same
        sign-off run (C5). Benches share no results.
