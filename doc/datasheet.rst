@@ -400,11 +400,11 @@ other block. Table 5 names the runs.
        commit a88b815, one run folder for tt and one for ss_cold and
        ff_hot.
    * - CI
-     - ``.ci/run`` of commit b71f55d in a fresh clone with an empty HOME:
+     - ``.ci/run`` of commit e51c7a8 in a fresh clone with an empty HOME:
        ``signoff run signoff/ampwell.toml``, whose model and agreement
        benches characterise the blocks at each corner (quantiser extracted,
-       OTAs schematic), and whose agreement bench takes as its transistor
-       run the dc_pos run at the same corner, the same deck and netlist.
+       OTAs schematic, clkgen included), and whose agreement bench runs its
+       own 288-clock transistor run at each corner.
 
 Table 6 gives the figures at each corner. A limit that the specification
 sets at one corner is given with that corner.
@@ -492,26 +492,35 @@ sets at one corner is given with that corner.
      - 6.05 mV
      - extracted
      - CI
-   * - Peak SNDR in 10 kHz, 53-cycle tone, with the OTA 1 noise estimate
+   * - Peak SNDR in 10 kHz, 53-cycle tone, with the OTA 1 noise estimate,
+       highest mean of 8 seeds (an upper estimate, see below)
      - at least 72 dB (stretch 80 dB)
-     - 81.76 dB at -4.0 dBFS
-     - 81.59 dB at -6.0 dBFS
-     - 81.46 dB at -3.5 dBFS
+     - 81.43 dB at -4.0 dBFS, spread 0.36 dB
+     - 81.83 dB at -4.0 dBFS, spread 0.57 dB
+     - 81.36 dB at -4.0 dBFS, spread 0.50 dB
      - model, extracted quantiser parameters
      - CI
    * - OTA 1 in-band input noise, an estimate from .noise of OTA 1 in its
        integrator feedback
      - at most 8.8 µV (plan's budget)
-     - 8.00 µV
-     - 7.87 µV
-     - 8.69 µV
+     - 7.99 µV
+     - 7.86 µV
+     - 8.65 µV
      - model bench, schematic OTA
      - CI
    * - Ones density, model against transistors, +0.5 of full scale
      - at most 0.01
-     - 0.000121 (3 restarts)
+     - 0.000061 (1 restart)
+     - 0.000000 (9 restarts)
      - 0.000121 (2 restarts)
-     - 0.000182
+     - model and schematic, quantiser extracted
+     - CI
+   * - Model against transistors, rms one-step residual of x1 and of x2
+       (project rows)
+     - at most 0.42 mV and 4.95 mV
+     - 0.163 and 3.08 mV
+     - 0.162 and 3.43 mV
+     - 0.342 and 3.57 mV
      - model and schematic, quantiser extracted
      - CI
    * - testctl bench failures, and unknown outputs after reset
@@ -774,7 +783,16 @@ model --corner C`` at each corner at commit 6e12d86 (peak SNDR 81.76 dB,
 81.59 dB and 81.46 dB at tt, ss_cold and ff_hot), through ``python3 -m
 model.plots``. The model
 holds the kT/C noise of both integrators and the OTA 1 noise, an estimate
-from .noise of OTA 1 in its integrator feedback, as seeded samples.
+from .noise of OTA 1 in its integrator feedback, as seeded samples. Its
+peak SNDR is an upper estimate, because it leaves out switch distortion,
+the summing nodes' current noise, the quantiser's kickback onto x2 and the
+references' settling. The agreement bench holds its integrator steps to a
+transistor run clock by clock (rows agreement_residual_x1 and
+agreement_residual_x2), and its settling time and decision window come
+from a clkgen run at the same corner. Since commit c202c02 the peak is the
+highest mean of eight seeds at each amplitude: 81.52 dB at tt against
+81.76 dB for the highest single-seed point on the same blocks (model
+failure note), so these plots read a little high.
 
 .. figure:: model_spectrum.png
    :alt: Output spectrum at the peak-SNDR amplitude

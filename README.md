@@ -59,30 +59,32 @@ commit 7eb37f9 in a fresh clone (SIGNOFF PASS on `signoff/quantiser.toml`,
 extracted layout); at commit 2341b7d its searches moved to a 2 ns largest
 step, which moved trip points by one search step at most (the CI-time
 failure note). Figures marked "earlier run" come from the sign-off run of
-commit da4585d. Figures marked (c) come from `.ci/run` of commit b71f55d in a
+commit da4585d. Figures marked (c) come from `.ci/run` of commit e51c7a8 in a
 fresh clone with an empty HOME (signoff's report of `signoff run
-signoff/ampwell.toml`): the model's figures come from block simulations of
-the extracted quantiser and the schematic OTAs, and the agreement's
-transistor run, the dc_pos run at the same corner, simulates the extracted
-quantiser and every other block from its schematic. (t) is `make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"` on the decks of commit f93728a,
+signoff/ampwell.toml`, and `make topcheck` for the DC and start-up rows,
+read from the joined segments): the model's figures come from block
+simulations of the extracted quantiser and the schematic OTAs, and the
+agreement's own transistor run simulates the extracted quantiser and every
+other block from its schematic. (t) is `make testmode-full TESTMODE_CORNERS="tt ss_cold ff_hot"` on the decks of commit f93728a,
 the test-mode deck to TDONE with testctl through Verilator, read from the
 joined segments. A single bench reruns with `make BENCH CORNER=...`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Make target |
 |---|---|---|---|---|---|
-| Ones density error at -0.5 of full scale | at most 0.02 | 0.000000 (d, 2 restarts) | 0.00012 (d, 1 restart) | 0.00024 (d, 3 restarts) | `make dc_neg` |
-| Ones density error at zero input | at most 0.02 | 0.000000 (d, 1 restart) | 0.000000 (d, 4 restarts) | 0.000000 (d) | `make dc_zero` |
-| Ones density error at +0.5 of full scale | at most 0.02 | 0.000000 (d, 3 restarts) | 0.00012 (d, 2 restarts) | 0.00024 (d) | `make dc_pos` |
-| Power from every supply, reference and bias source | at most 250 uW | 121.3 uW (d) | 110.1 uW (d) | 144.3 uW (d) | `make dc_zero` |
+| Ones density error at -0.5 of full scale | at most 0.02 | 0.000061 (c, 4 restarts) | 0.000182 (c, 4 restarts) | 0.000303 (c, 4 restarts) | `make dc_neg` |
+| Ones density error at zero input | at most 0.02 | 0.000000 (c, 1 restart) | 0.000000 (c, 1 restart) | 0.000000 (c) | `make dc_zero` |
+| Ones density error at +0.5 of full scale | at most 0.02 | 0.000061 (c, 1 restart) | 0.000182 (c, 9 restarts) | 0.000303 (c, 2 restarts) | `make dc_pos` |
+| Power from every supply, reference and bias source | at most 250 uW | 121.3 uW (c) | 110.1 uW (d) | 144.3 uW (d) | `make dc_zero` |
 | Test-mode code against the bits it counted | 0 LSB | 0 (t, 1 restart); CI's Icarus deck stops (pending) | 0 (t, no restart) | 0 (t, 2 restarts) | `make testmode-full` |
 | TDONE edge against testctl's sequence | 0 edges | 0, edge 1058 (t) | 0, edge 1058 (t) | 0, edge 1058 (t) | `make testmode-full` |
 | Test-mode code with +0.5 of full scale at the pins | at most 8 LSB | 0 (t) | 0 (t) | 0 (t) | `make testmode-full` |
-| Peak SNDR in 10 kHz, model with extracted quantiser parameters | at least 72 dB (stretch 80 dB) | 81.76 dB at -4.0 dBFS (c) | 81.59 dB at -6.0 dBFS (c) | 81.46 dB at -3.5 dBFS (c) | `make model` |
-| OTA 1 in-band input noise, an estimate from .noise (model bench) | at most 8.8 uV (plan's budget) | 8.00 uV (c) | 7.87 uV (c) | 8.69 uV (c) | `make model` |
-| Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000121 (3 restarts) (c) | 0.000121 (2 restarts) (c) | 0.000182 (c) | `make agreement` |
+| Peak SNDR in 10 kHz, model with extracted quantiser parameters, highest mean of 8 seeds (an upper estimate) | at least 72 dB (stretch 80 dB) | 81.43 dB at -4.0 dBFS, spread 0.36 dB (c) | 81.83 dB at -4.0 dBFS, spread 0.57 dB (c) | 81.36 dB at -4.0 dBFS, spread 0.50 dB (c) | `make model` |
+| OTA 1 in-band input noise, an estimate from .noise (model bench) | at most 8.8 uV (plan's budget) | 7.99 uV (c) | 7.86 uV (c) | 8.65 uV (c) | `make model` |
+| Model against transistors, ones density at +0.5 of full scale | at most 0.01 | 0.000061 (c, 1 restart) | 0.000000 (c, 9 restarts) | 0.000121 (c, 2 restarts) | `make agreement` |
+| Model against transistors, rms one-step residual of x1 and of x2 | at most 0.42 mV and 4.95 mV (project) | 0.163 and 3.08 mV (c) | 0.162 and 3.43 mV (c) | 0.342 and 3.57 mV (c) | `make agreement` |
 | testctl bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 (c) | | | `make logic` |
 | testctl routed violations, worst setup and hold slack, 5% derate | 0, at least 0 ns | 0; 30.044 and 0.294 ns slow, 30.028 and 0.125 ns fast (c) | | | `make flow` |
-| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (d) | 2.69 us (d) | 0.35 us (d) | `make startup` |
+| Output common modes settled after the supply ramp | at most 20 us | 1.52 us (c) | 2.69 us (c) | 0.35 us (c) | `make startup` |
 | 1 mV resolved, slowest over common mode, extracted | at most 150 ns (design target 50 ns at ss_cold) | 51.2 ns | 46.0 ns | 82.8 ns | `signoff run signoff/quantiser.toml` |
 | Quantiser DRC errors and LVS, extracted | 0, match | 0, 23 devices and 8 ports match | | | `signoff run signoff/quantiser.toml` |
 | Quantiser offset sigma, 30 samples, extracted | at most 40 mV | 5.80 mV (c) | 5.62 mV (c) | 6.05 mV (c) | `make qoffset` |
@@ -289,18 +291,17 @@ the iteration counts are given). It reached its end with no stop at both,
 at 1076.7 Newton iterations per clock at ss_cold and 1030.8 at ff_hot.
 
 `.ci/run` prints the core count and the CPU time of everything that `make
-test` waited for. In `.ci/run` of commit b71f55d in a fresh clone on this
-machine's 8 cores it took 3238 s wall and 9723 s of user CPU (162 minutes),
-with the test-mode deck in Icarus stopping at 58.2 us: within the 200
-CPU-minutes in which CI fits a two-core machine, and over the 30 minutes
-that the specification aims at, which the pending list keeps. The same
-checks took 194 CPU-minutes at commit 0bcd0c1; this machine's CPU time per
-Newton iteration varies from run to run (failure note on CI time). Every deck runs on one ngspice thread, the agreement bench runs its own
-transistor run at each corner (about 10 CPU-minutes each), the offset and
-trip-point searches step out from zero before they halve, and the
-modulator's configuration runs at most three simulations at once; with
-eight at once (commit f9393d8) CI took 240 CPU-minutes (failure note on CI
-time).
+test` waited for. In `.ci/run` of commit e51c7a8 in a fresh clone on this
+machine's 8 cores it took 4709 s wall and 13597 s of user CPU (227
+minutes), with the test-mode deck in Icarus stopping at 49.6 us. That is
+over the 200 CPU-minutes in which CI fits a two-core machine, which the
+pending list keeps, as it keeps the 30 minutes that the specification aims
+at. The agreement bench's own transistor runs added about 35 minutes
+against the 162 of commit b71f55d, and the shorter offset and trip-point
+searches gave back about 12 (failure note on CI time, section 13). Every
+deck runs on one ngspice thread, and the modulator's configuration runs at
+most three simulations at once; with eight at once (commit f9393d8) CI
+took 240 CPU-minutes.
 
 The design target is 1.2 CPU-seconds per clock at tt with the logic in the
 deck, which every deck misses. The clock generator costs about a third of

@@ -472,3 +472,39 @@ iteration counts and figures. A first step of 16 cells instead of 8 would
 take 78 instead of 81 transients over the modulator configuration's twelve
 runs, counted by the search's rules from their trip points, and was not
 adopted. No `.ci/run` was made with the new search.
+
+## 13. The agreement's own transistor runs
+
+The agreement bench no longer reads the dc_pos run of the same sign-off run
+(design review record, D4), so CI runs the 288-clock modulator deck three
+more times. `.ci/run` of commit e51c7a8 in a fresh clone with an empty HOME
+was green: SIGNOFF OPEN on the modulator's configuration (44 of 55 spec
+items, every failure on the pending list, both faults caught), SIGNOFF PASS
+on the quantiser's, `make topcheck` met but for the three listed test-mode
+cases, 298 unit tests passed. It took 4709 s wall and 13597 s of user CPU
+(227 minutes) plus 115 s of system CPU on 8 cores, over the 200 minutes.
+For its first 21 minutes three test-mode chain runs, and later for 12
+minutes one agreement run of the planted fault, ran beside it on one core
+each, so some of that time is load; the nine DC runs took 3.13 million
+Newton iterations in 102 minutes of run time (1.96 ms each).
+
+Table 16 gives the run time of each bench, from the first to the last file
+of each run folder, three runs at once.
+
+| Bench | Runs | Minutes |
+|---|---:|---:|
+| dc_neg, dc_zero, dc_pos | 9 | 102.2 |
+| agreement | 3 | 41.7 |
+| qoffset | 90 | 18.6 |
+| startup | 3 | 9.0 |
+| quantiser | 12 | 8.5 |
+| model | 3 | 8.2 |
+| ota_loop, with its post command | 34 | 7.7 |
+| testmode (Icarus deck, stopped at 49.6 us) | 1 | 5.6 |
+| clkgen, flow, switches, lshift, ota_offset, wells, logic | | 9.1 |
+
+The agreement's three runs are the increase, about 35 CPU-minutes with
+their characterisation and clkgen runs, against 12 given back by the
+shorter searches of sections 11 and 12. No other cut was found that keeps
+every check, so the 200 CPU-minutes wait for a cheaper modulator deck, as
+the 45 minutes of section 9 do.
