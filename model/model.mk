@@ -28,8 +28,8 @@ residual-limit: layout
 
 # The committed tree is copied into build/, the planted fault applied to the
 # copy and its agreement bench run at tt, about 15 CPU-minutes. signoff sim
-# exits non-zero on a failed row, so the outcome is decided by the residual
-# rows alone: the target fails unless one of them fails.
+# exits non-zero on any failed row, so its own verdict lines on the residual
+# rows decide the outcome: the target fails unless one of them is missed.
 FAULT_PATCH := tests/faults/ota1_miller_length.patch
 FAULT_DIR   := build/fault_residual
 
@@ -43,4 +43,7 @@ fault-residual:
 	cd $(FAULT_DIR)/tree && $(SIGNOFF) sim $(CONFIG) agreement --corner tt --out $(CURDIR)/$(FAULT_DIR)/run -j 1 \
 	    > $(CURDIR)/$(FAULT_DIR)/signoff.log 2>&1 || true
 	@echo "commit $$(cat $(FAULT_DIR)/commit) with $(FAULT_PATCH), agreement at tt:"
-	$(PYTHON) -m model.residual $(FAULT_DIR)/run/spec/agreement/tt/command.log --config $(CONFIG) --expect fail
+	@grep -E '^row agreement_residual_x[12],' $(FAULT_DIR)/signoff.log \
+	    || { echo "error: signoff printed no residual row" >&2; exit 1; }
+	@grep -qE '^row agreement_residual_x[12], missed' $(FAULT_DIR)/signoff.log \
+	    || { echo "error: no residual row failed under the fault" >&2; exit 1; }

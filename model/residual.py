@@ -2,12 +2,7 @@
 # residual.py   One-step residuals of both integrator states
 # =============================================================================
 
-import argparse
 import math
-import re
-import sys
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
@@ -153,69 +148,3 @@ def report(errors):
     for name in STATES:
         print(f"residual_{name}_rms_mv = {rms(errors[name]):.4f}")
         print(f"residual_{name}_mean_mv = {float(np.mean(errors[name])):.4f}")
-
-
-# -----------------------------------------------------------------------------
-# Against the rows
-# -----------------------------------------------------------------------------
-
-def row_limits(config):
-    """max of each project row on an rms residual, by state."""
-    try:
-        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ResidualError(f"cannot read {config}: {error}") from error
-    limits = {}
-    for row in rows:
-        for state in STATES:
-            if row.get("figure") == f"agreement.residual_{state}_rms_mv" and "max" in row:
-                limits[state] = float(row["max"])
-    missing = [state for state in STATES if state not in limits]
-    if missing:
-        raise ResidualError(f"{config} has no row on the rms residual of {', '.join(missing)}")
-    return limits
-
-
-def logged(log):
-    """The rms residuals that an agreement run printed, by state."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError as error:
-        raise ResidualError(f"cannot read {log}: {error}") from error
-    figures = {}
-    for state in STATES:
-        found = re.findall(rf"^residual_{state}_rms_mv = (\S+)$", text, re.M)
-        if not found:
-            raise ResidualError(f"{log} holds no residual_{state}_rms_mv")
-        value = float(found[-1])
-        if not math.isfinite(value):
-            raise ResidualError(f"{log}: residual_{state}_rms_mv is {found[-1]}")
-        figures[state] = value
-    return figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.residual")
-    parser.add_argument("log", help="command.log of an agreement run")
-    parser.add_argument("--config", default="signoff/ampwell.toml")
-    parser.add_argument("--expect", choices=["hold", "fail"], required=True,
-                        help="whether every row must hold, or at least one must fail")
-    arguments = parser.parse_args(argv)
-    try:
-        limits, figures = row_limits(arguments.config), logged(arguments.log)
-    except ResidualError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    failed = 0
-    for state in STATES:
-        verdict = "holds" if figures[state] <= limits[state] else "fails"
-        failed += verdict == "fails"
-        print(f"residual_{state}_rms_mv = {figures[state]:.4f} against at most {limits[state]:g} mV: {verdict}")
-    if (failed > 0) != (arguments.expect == "fail"):
-        print(f"error: expected the residual rows to {arguments.expect}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

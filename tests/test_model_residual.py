@@ -204,56 +204,6 @@ def test_a_decision_that_is_not_one_fails():
 
 
 # -----------------------------------------------------------------------------
-# Against the rows
-# -----------------------------------------------------------------------------
-
-CONFIG = """
-[[spec]]
-name   = "agreement_residual_x1"
-figure = "agreement.residual_x1_rms_mv"
-max    = 1.5
-
-[[spec]]
-name   = "agreement_residual_x2"
-figure = "agreement.residual_x2_rms_mv"
-max    = 20
-"""
-
-
-def write_case(tmp_path, x1, x2, config=CONFIG):
-    (tmp_path / "rows.toml").write_text(config)
-    (tmp_path / "command.log").write_text(f"note: run\nresidual_x1_rms_mv = {x1}\nresidual_x2_rms_mv = {x2}\n")
-    return [str(tmp_path / "command.log"), "--config", str(tmp_path / "rows.toml")]
-
-
-@pytest.mark.parametrize("x1, x2", [(3.0, 1.0), (0.5, 25.0)])
-def test_either_residual_over_its_row_fails_the_rows(tmp_path, capsys, x1, x2):
-    arguments = write_case(tmp_path, x1, x2)
-    assert residual.main(arguments + ["--expect", "fail"]) == 0
-    assert residual.main(arguments + ["--expect", "hold"]) == 1
-    assert "fails" in capsys.readouterr().out
-
-
-def test_residuals_within_their_rows_hold(tmp_path):
-    arguments = write_case(tmp_path, 1.5, 19.0)
-    assert residual.main(arguments + ["--expect", "hold"]) == 0
-    assert residual.main(arguments + ["--expect", "fail"]) == 1
-
-
-@pytest.mark.parametrize("x1, config", [("nan", CONFIG), ("0.2", CONFIG.split("[[spec]]")[1])])
-def test_a_missing_figure_or_row_fails(tmp_path, x1, config):
-    arguments = write_case(tmp_path, x1, 1.0, "[[spec]]" + config if config != CONFIG else config)
-    assert residual.main(arguments + ["--expect", "fail"]) == 1
-    assert residual.main(arguments + ["--expect", "hold"]) == 1
-
-
-def test_a_log_without_residuals_fails(tmp_path):
-    arguments = write_case(tmp_path, 0.1, 0.1)
-    (tmp_path / "command.log").write_text("error: ngspice exited 1\n")
-    assert residual.main(arguments + ["--expect", "fail"]) == 1
-
-
-# -----------------------------------------------------------------------------
 # Residual limit search
 # -----------------------------------------------------------------------------
 
